@@ -1,0 +1,32 @@
+Register-file slice: read access, write time and bitline split
+.include benches/slice_harness.inc
+.include benches/stim/access.inc
+
+vrow vdd_row 0 {vdd}
+vcol vdd_col 0 {vdd}
+
+.save v(clk) v(a_dout0) v(a_dout1) v(a_dout2) v(a_dout3) v(b_dout0) v(b_dout1) v(b_dout2) v(b_dout3)
++ v(xslice.sae_a) v(xslice.sae_b) v(xslice.wla15_far) v(xslice.bla0) v(xslice.bla1) v(xslice.bla2)
++ v(xslice.bla3) v(xslice.blb0) v(xslice.blb1) v(xslice.blb2) v(xslice.blb3) v(xslice.bla_n0)
++ v(xslice.bla_n1) v(xslice.bla_n2) v(xslice.bla_n3) v(xslice.blb_n0) v(xslice.blb_n1)
++ v(xslice.blb_n2) v(xslice.blb_n3) v(xslice.xcol0.xrow15.q) v(xslice.xcol1.xrow15.q)
++ v(xslice.xcol2.xrow15.q) v(xslice.xcol3.xrow15.q) v(xslice.xcol0.xrow15.q_n)
++ v(xslice.xcol1.xrow15.q_n) v(xslice.xcol2.xrow15.q_n) v(xslice.xcol3.xrow15.q_n)
++ v(xslice.xcol0.xper.xsa_a.sl) v(xslice.xcol1.xper.xsa_a.sl) v(xslice.xcol2.xper.xsa_a.sl)
++ v(xslice.xcol3.xper.xsa_a.sl) v(xslice.xcol0.xper.xsa_b.sl) v(xslice.xcol1.xper.xsa_b.sl)
++ v(xslice.xcol2.xper.xsa_b.sl) v(xslice.xcol3.xper.xsa_b.sl) v(xslice.xcol0.xper.xsa_a.sl_n)
++ v(xslice.xcol1.xper.xsa_a.sl_n) v(xslice.xcol2.xper.xsa_a.sl_n) v(xslice.xcol3.xper.xsa_a.sl_n)
++ v(xslice.xcol0.xper.xsa_b.sl_n) v(xslice.xcol1.xper.xsa_b.sl_n) v(xslice.xcol2.xper.xsa_b.sl_n)
++ v(xslice.xcol3.xper.xsa_b.sl_n) v(xslice.xcol0.xper.xsa_a.done) v(xslice.xcol1.xper.xsa_a.done)
++ v(xslice.xcol2.xper.xsa_a.done) v(xslice.xcol3.xper.xsa_a.done) v(xslice.xcol0.xper.xsa_b.done)
++ v(xslice.xcol1.xper.xsa_b.done) v(xslice.xcol2.xper.xsa_b.done) v(xslice.xcol3.xper.xsa_b.done)
+.tran 10p 80n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata access.dat all
+quit
+.endc
+.end

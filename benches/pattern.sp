@@ -1,0 +1,18 @@
+Register-file slice: checkerboard, complement and own-address pattern on both ports
+.include benches/slice_harness.inc
+.include benches/stim/pattern.inc
+
+vrow vdd_row 0 {vdd}
+vcol vdd_col 0 {vdd}
+
+.save v(clk) v(a_dout0) v(a_dout1) v(a_dout2) v(a_dout3) v(b_dout0) v(b_dout1) v(b_dout2) v(b_dout3)
+.tran 50p 970n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata ports.dat v(clk) v(a_dout0) v(a_dout1) v(a_dout2) v(a_dout3) v(b_dout0) v(b_dout1) v(b_dout2) v(b_dout3)
+quit
+.endc
+.end

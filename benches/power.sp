@@ -1,0 +1,22 @@
+Register-file slice: supply power with both ports reading alternating data
+.include benches/slice_harness.inc
+.include benches/stim/power.inc
+
+vrow vdd_row 0 {vdd}
+vcol vdd_col 0 {vdd}
+
+.save i(vrow) i(vcol) v(clk)
+.tran 50p 90n
+
+* the first two cycles settle the outputs; six whole cycles are averaged
+.meas tran row_current avg i(vrow) from=25n to=85n
+.meas tran column_current avg i(vcol) from=25n to=85n
+.meas tran rows_mw param='-row_current*vdd*1e3'
+.meas tran columns_mw param='-8*column_current*vdd*1e3'
+.meas tran power_mw param='rows_mw + columns_mw'
+
+.control
+run
+quit
+.endc
+.end

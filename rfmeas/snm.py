@@ -1,0 +1,98 @@
+"""Read static noise margin"""
+
+import sys
+
+import numpy as np
+
+from rfmeas.wrdata import MeasurementError, load, main_guard, report, run_dir
+
+CURVES = "snm_curves.txt"
+TRUE_OUTPUT = "q"
+COMPLEMENT_OUTPUT = "q_n"
+SUPPLY = "vdd"
+
+def check_curves(sweep, first, second, supply):
+    """Raise unless the arrays hold two inverter curves swept from 0 to the supply."""
+    if sweep.size < 20:
+        raise MeasurementError(f"only {sweep.size} sweep points")
+    steps = np.diff(sweep)
+    if np.any(steps <= 0):
+        raise MeasurementError("the sweep does not rise monotonically")
+    if np.ptp(supply) > 1e-6 or supply[0] <= 0:
+        raise MeasurementError("the supply column is not one positive value")
+
+    rail = supply[0]
+    if abs(sweep[0]) > steps.max() / 2 or abs(sweep[-1] - rail) > steps.max() / 2:
+        raise MeasurementError(f"the sweep runs {sweep[0]:g} to {sweep[-1]:g} V, not 0 to {rail:g} V")
+    for name, curve in (("true", first), ("complement", second)):
+        if curve.min() < -0.1 * rail or curve.max() > 1.1 * rail:
+            raise MeasurementError(f"the {name} curve leaves the supply range")
+        if np.any(np.diff(sweep - curve) <= 0):
+            raise MeasurementError(f"the {name} curve is not an inverter transfer curve")
+
+
+def eyes(sweep, first, second):
+    """Return the sides of the upper and lower eye squares, in volts.
+
+    The butterfly is drawn with q_n on x and q on y: curve A is q = first(q_n) and
+    curve B is q_n = second(q). Along a line x - y = c, both monotone curves are met
+    once, and the square whose diagonal joins the two points is the largest square
+    on that line, with a side equal to the difference of their x coordinates. Near
+    the metastable point the two curves can run together at a gain of about 1 and
+    cross there several times, so each eye is taken at its own extreme rather than
+    between crossings. The tails beyond the stable points, which have the other
+    sign, stay well under a millivolt. An eye that has closed has side 0.
+    """
+    offset_a = sweep - first
+    x_a = sweep
+    offset_b = (second - sweep)[::-1]
+    x_b = second[::-1]
+
+    low = max(offset_a[0], offset_b[0])
+    high = min(offset_a[-1], offset_b[-1])
+    if low >= high:
+        raise MeasurementError("the two curves do not overlap")
+
+    # Evaluate at every breakpoint of both curves, where the difference has its extremes
+    offsets = np.union1d(offset_a, offset_b)
+    offsets = offsets[(offsets >= low) & (offsets <= high)]
+    side = np.interp(offsets, offset_a, x_a) - np.interp(offsets, offset_b, x_b)
+
+    # The upper eye lies at smaller offsets than the lower eye
+    widest = int(np.argmax(side))
+    narrowest = int(np.argmin(side))
+    upper = max(float(side[widest]), 0.0)
+    lower = max(float(-side[narrowest]), 0.0)
+    if widest < narrowest:
+        return upper, lower
+
+    # One stable point only: the larger region is the eye that is left
+    if upper > lower:
+        return upper, 0.0
+    return 0.0, lower
+
+
+def read_snm(sweep, first, second):
+    """Return the side of the largest square in the smaller eye, in volts."""
+    return min(eyes(sweep, first, second))
+
+
+def main():
+    path = run_dir() / CURVES
+    data = load(path)
+    for name in (TRUE_OUTPUT, COMPLEMENT_OUTPUT, SUPPLY):
+        if name not in data:
+            raise MeasurementError(f"{path} has no column {name}")
+
+    sweep = data["time"]
+    first = data[TRUE_OUTPUT]
+    second = data[COMPLEMENT_OUTPUT]
+    check_curves(sweep, first, second, data[SUPPLY])
+
+    upper, lower = eyes(sweep, first, second)
+    print(f"eyes {upper * 1e3:.2f} mV (q high) and {lower * 1e3:.2f} mV (q low)", file=sys.stderr)
+    report("rsnm_mv", min(upper, lower) * 1e3)
+
+
+if __name__ == "__main__":
+    main_guard(main)
