@@ -20,7 +20,7 @@ vcol vdd_col 0 {vdd}
 + v(xslice.xcol3.xper.xsa_b.sl_n) v(xslice.xcol0.xper.xsa_a.done) v(xslice.xcol1.xper.xsa_a.done)
 + v(xslice.xcol2.xper.xsa_a.done) v(xslice.xcol3.xper.xsa_a.done) v(xslice.xcol0.xper.xsa_b.done)
 + v(xslice.xcol1.xper.xsa_b.done) v(xslice.xcol2.xper.xsa_b.done) v(xslice.xcol3.xper.xsa_b.done)
-.tran 10p 80n
+.tran 20p 80n 0 200p
 
 .control
 run

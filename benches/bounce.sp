@@ -30,7 +30,7 @@ let fall_start = sense_edge - 100p
 alterparam bounce_amp = 0.05
 alterparam bounce_fall = $&fall_start
 reset
-tran 50p 170n
+tran 50p 170n 0 200p
 meas tran supply_min min v(vmacro) from=5n to=165n
 meas tran supply_max max v(vmacro) from=5n to=165n
 set wr_singlescale

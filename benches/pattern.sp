@@ -6,7 +6,7 @@ vrow vdd_row 0 {vdd}
 vcol vdd_col 0 {vdd}
 
 .save v(clk) v(a_dout0) v(a_dout1) v(a_dout2) v(a_dout3) v(b_dout0) v(b_dout1) v(b_dout2) v(b_dout3)
-.tran 50p 970n
+.tran 100p 970n 0 500p
 
 .control
 run

@@ -68,14 +68,14 @@ alterparam ineg = 0
 reset
 run
 let last = length(time) - 1
-let margin = v(xdut.xsab.sl_n)[last] - v(xdut.xsab.sl)[last]
+let margin = v(xdut.xsa_b.sl_n)[last] - v(xdut.xsa_b.sl)[last]
 set high_wins = "$&margin"
 alterparam ipos = 0
 alterparam ineg = $range
 reset
 run
 let last = length(time) - 1
-let margin = v(xdut.xsab.sl_n)[last] - v(xdut.xsab.sl)[last]
+let margin = v(xdut.xsa_b.sl_n)[last] - v(xdut.xsa_b.sl)[last]
 set low_wins = "$&margin"
 if $high_wins le 0 or $low_wins ge 0
   echo "sa_offset: the amplifier does not flip within the input range"
@@ -99,7 +99,7 @@ repeat 10
   reset
   run
   let last = length(time) - 1
-  let margin = v(xdut.xsab.sl_n)[last] - v(xdut.xsab.sl)[last]
+  let margin = v(xdut.xsa_b.sl_n)[last] - v(xdut.xsa_b.sl)[last]
   if margin gt 0
     set high = "$middle"
   else

@@ -13,7 +13,9 @@ vsweep sweep 0 0
 xtrue sweep q bl bl wl wl vdd vss rf_bitcell_half
 xcomplement sweep q_n bl bl wl wl vdd vss rf_bitcell_half
 
-xwhole blx blx blx blx 0 0 vdd vss rf_bitcell
+* Idle whole cell, which brings the half-cell definition into the run
+xidle bl bl bl bl 0 0 vdd vss rf_bitcell
+
 
 .dc vsweep 0 {vdd} 1m
 

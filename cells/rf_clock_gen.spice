@@ -15,6 +15,7 @@ xp2 rwl_n rwl vdd vdd sg13_lv_pmos w=0.6u l=0.2u
 xn2 rwl_n rwl vss vss sg13_lv_nmos w=1u l=0.13u
 
 * precharge off while go or the replica word line is high
+* The wide pull-up drives 32 columns of precharge gates, about 100 fF.
 xp3a pre_n go_n vdd vdd sg13_lv_pmos w=14u l=0.2u ng=7
 xp3b pre_n rwl_n vdd vdd sg13_lv_pmos w=1u l=0.2u
 xn3a pre_n go_n n3 vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -25,6 +26,7 @@ xp4 go go_n vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2
 xn4 go go_n vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 * word-line enable, held back until pre_n is high
+* The 24 um driver feeds the selected word line through its transmission gate.
 xp5a wl_en_n go vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 xp5b wl_en_n pre_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 xn5a wl_en_n pre_n n5 vss sg13_lv_nmos w=8u l=0.13u ng=4
@@ -32,7 +34,7 @@ xn5b n5 go vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 xp6 wl_en wl_en_n vdd vdd sg13_lv_pmos w=24u l=0.2u ng=12
 xn6 wl_en wl_en_n vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 
-* write enable, also held back until pre_n is high
+* write enable, also held back until pre_n is high, driving 64 um of pull-down gates
 xp7a we_en_n go vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xp7b we_en_n pre_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xp7c we_en_n we vdd vdd sg13_lv_pmos w=0.6u l=0.13u

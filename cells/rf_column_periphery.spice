@@ -5,9 +5,9 @@
 * Column periphery
 
 .subckt rf_column_periphery bla bla_n blb blb_n pre_a_n pre_b_n sae_a sae_b we_en lat_open din dout_a dout_b vdd vss
-xprea bla bla_n pre_a_n vdd rf_precharge
-xpreb blb blb_n pre_b_n vdd rf_precharge
-xsaa bla bla_n sae_a dout_a vdd vss rf_sense_amp
-xsab blb blb_n sae_b dout_b vdd vss rf_sense_amp
+xpre_a bla bla_n pre_a_n vdd rf_precharge
+xpre_b blb blb_n pre_b_n vdd rf_precharge
+xsa_a bla bla_n sae_a dout_a vdd vss rf_sense_amp
+xsa_b blb blb_n sae_b dout_b vdd vss rf_sense_amp
 xwrite bla bla_n din lat_open we_en vdd vss rf_write_driver
 .ends rf_column_periphery

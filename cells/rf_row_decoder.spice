@@ -75,12 +75,14 @@ xdr rwl vdd vss wl_en vdd vss rf_wl_driver
 
 
 .subckt rf_row_inv y a vdd vss
+* small devices, PMOS at L = 0.2 um to cut standby leakage
 xp y a vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends rf_row_inv
 
 
 .subckt rf_row_nor2 y a b vdd vss
+* stacked PMOS doubled in width, at L = 0.2 um for leakage
 xpa mid a vdd vdd sg13_lv_pmos w=0.6u l=0.2u
 xpb y b mid vdd sg13_lv_pmos w=0.6u l=0.2u
 xna y a vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -89,6 +91,7 @@ xnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 
 .subckt rf_row_select sel sel_n pa pb vdd vss
+* static select of one row, only the transmission gate below is fast
 xpa sel_n pa vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 xpb sel_n pb vdd vdd sg13_lv_pmos w=0.3u l=0.2u
 xna sel_n pa mid vss sg13_lv_nmos w=0.5u l=0.13u
@@ -103,11 +106,12 @@ xni sel sel_n vss vss sg13_lv_nmos w=0.3u l=0.13u
 * transmission gate from the enable line
 * The word line is driven from wl_en, not from vdd, so no device on it sees a
 * drain voltage in standby. wl_en sits on the shared middle diffusions to
-* keep its load low.
+* keep its load low. The gate is sized to raise a 30 fF word line
+* in about 150 ps.
 xpu wl_en sel_n wl vdd sg13_lv_pmos w=3u l=0.13u ng=2
 xpn wl_en sel wl vss sg13_lv_nmos w=1.6u l=0.13u ng=2
 
-* hold for unselected rows
+* hold for unselected rows, small because it only holds the word line low
 xpd wl sel_n vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 .ends rf_wl_driver

@@ -3,6 +3,7 @@
 .subckt rf_write_driver bl bl_n din lat_open we_en vdd vss
 
 * Invert latch clock
+* The whole data latch uses minimum devices, which leak least in standby
 xclkn lat_open_n lat_open vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xclkp lat_open_n lat_open vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 
@@ -26,7 +27,7 @@ xfbn1 fbn data vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xdatn data_n data vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xdatp data_n data vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 
-* Pull-down stacks
+* Pull-down stacks, 1 um to pull a 15 fF bitline low well within the write budget
 xwen bl_n we_en pdn vss sg13_lv_nmos w=1.00u l=0.13u ng=1
 xdrvn pdn data vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1
 xwe bl we_en pd vss sg13_lv_nmos w=1.00u l=0.13u ng=1

@@ -1,0 +1,79 @@
+# phaseport-regfile
+
+phaseport-regfile is a 16-word by 32-bit dual-port register file for IHP SG13G2 at 1.2 V. Port A reads or writes one word in every clock cycle, and port B reads one word in the same cycle. It is built for the RISC-V core of an implantable medical device, so it is designed for low standby current and for reads that stay correct while the neighbouring core bounces the supply.
+
+Every column has its own current-latch sense amplifier on each port. The bitlines drive the gates of the amplifier's input pair, so the bitlines are never loaded by the latch, and a tristate inverter puts the result on the data bus. Sense enable is timed by a replica word line on each port, through an inverter chain whose slow edges are NMOS pull-downs, and the tristate is enabled only by sense enable AND a skewed completion gate.
+
+## Block diagram
+
+```
+             A_ADDR  B_ADDR  A_CE B_CE A_WE  RST_N       CLK
+                |       |        |             |          |
+             +--v-------v--------v-------------v--+       |
+             | rf_ctrl: 11 capture latches, reset |<------+-----------------+
+             +--+-------+---------------+---------+       |                 |
+                |       |               | a_ce, a_we, b_ce|                 |
+       +--------v--+ +--v--------+   +--v-----------------v--+              |
+       | rf_row_   | | rf_row_   |   | rf_clock_gen (A, B)   |  pre_n, wl_en, we_en
+       | decoder A | | decoder B |<--| clock buffer, edges   |--------------+
+       +--+-----+--+ +--+-----+--+   +-----------------------+              |
+          |     |       |     |                                             |
+   16 x wla  rwla  16 x wlb  rwlb --> rf_delay_chain (A, B) --> sae_a, sae_b |
+          |             |                                      |            |
+       +--v-------------v-----------------------------------+  |            |
+       | 16 x 32 array of 8T rf_bitcell                     |  |            |
+       | bla/bla_n and blb/blb_n on every column            |  |            |
+       +--+----------------------------------------------+--+  |            |
+          |                                              |     |            |
+       +--v----------------------------------------------v--+  |            |
+       | 32 x rf_column_periphery: rf_precharge A and B,    |<-+------------+
+       | rf_sense_amp A and B, rf_write_driver with latch   |
+       +--+----------------------+---------------------+----+
+          ^ A_DIN[31:0]          v A_DOUT[31:0]        v B_DOUT[31:0]
+```
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| CLK | in | 1 | Rising edge starts an access on both ports |
+| RST_N | in | 1 | Low holds both ports idle (no word line, no write) |
+| A_CE, B_CE | in | 1 each | Port enable, captured at the rising edge |
+| A_WE | in | 1 | 1 writes A_DIN, 0 reads, captured at the rising edge |
+| A_ADDR, B_ADDR | in | 4 each | Word address, captured at the rising edge |
+| A_DIN | in | 32 | Write data, captured at the rising edge |
+| A_DOUT, B_DOUT | out | 32 each | Tristate read data, held by a weak keeper between reads |
+| VDD, VSS | supply | | 1.2 V nominal, 1.08 to 1.32 V |
+
+The address, control and data latches are transparent while CLK is low and close at the rising edge. They reopen only after CLK has fallen, both replica word lines are low and write enable is off, so you can change every input from 0.5 ns after the rising edge. When port B reads the word that port A writes in the same cycle, port B returns undefined data in the bits that change. The write itself completes, and port B reads the new word in the next cycle.
+
+## Results
+
+Every figure below is from the transistor-level slice (all 16 rows, bits 0 to 3, and the loads of the other 28 columns), simulated as schematic in ngspice by `signoff sim signoff/regfile.toml BENCH --corner CORNER`. The column is not drawn yet, so no figure is from an extracted layout.
+
+RESULTS_TABLE
+
+## Building and checking
+
+You need ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, so the macro is not signed off yet.
+
+| Command | What it does |
+|---|---|
+| `make sim` | Pattern bench of the slice at tt, printing its figures |
+| `make bench BENCH=access CORNER=sf` | Any one bench at one corner |
+| `make test` | Generated files against the generators, measurement tests, then `signoff run` on every configuration in `signoff/` |
+| `bash .ci/run` | What CI runs: installs the tools and calls `make test` |
+
+The slice netlists in `netlist/` and the bench stimulus in `benches/stim/` are written by `netlist/gen_netlists.py` and `python3 -m rfmeas.stimulus`, and `make test` fails when the committed copies differ from what they write.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One hand-written SPICE subcircuit a block |
+| `netlist/` | Column and slice netlists, typed out by a script |
+| `benches/` | ngspice decks of the seven transistor benches |
+| `rfmeas/` | Waveform measurements that the benches call as post steps |
+| `tests/` | Tests of the measurements |
+| `signoff/` | Sign-off configuration, locked limits and the list of open items |
+| `doc/` | Design review and notes on design failures |
