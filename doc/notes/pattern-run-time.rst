@@ -1,0 +1,17 @@
+Pattern run over its time-out
+=============================
+
+The first tt run of the pattern bench did not finish within the default
+30 minutes of ``signoff sim`` and gave no figure. It ran 96 cycles (970 ns)
+of the slice, 1,737 transistors, with a largest time step of 100 ps at
+``reltol=1e-4``. A profile of a 10 ns run of the same slice showed about
+57 ms of CPU time per accepted time point, three quarters of it in loading
+the PSP devices, so the run cost is set by the number of time points.
+
+The largest time step of the slice benches was raised (500 ps for pattern,
+200 ps for access and bounce). The time step within each edge is still set
+by the truncation error, so the figures move little: on the access bench at
+sf the read time changed from 1.9534 ns to 1.9531 ns and the smallest split
+from 766.1 mV to 766.6 mV with a 500 ps step. ``reltol`` stays at 1e-4,
+which the kit needs to avoid time steps that become too small. The pattern
+bench was given its own time-out from the timed run.
