@@ -57,8 +57,8 @@ First review
        SNM failed at 200 seeds. A minimum pull-up nearly equals a minimum
        access device at sf.
      - misses a row
-     - The cell starts from a minimum pull-up at L = 0.26 um, minimum access
-       devices and a pull-down of 0.5 um.
+     - The cell starts from a pull-up 0.15 um wide at L = 0.22 um, minimum
+       access devices and a pull-down of 0.5 um.
      - snm bench, 200 seeds at five corners and both supply ends; access bench
        ``write_ns`` at sf; leakage bench
    * - R5

@@ -14,4 +14,8 @@ by the truncation error, so the figures move little: on the access bench at
 sf the read time changed from 1.9534 ns to 1.9531 ns and the smallest split
 from 766.1 mV to 766.6 mV with a 500 ps step. ``reltol`` stays at 1e-4,
 which the kit needs to avoid time steps that become too small. The pattern
-bench was given its own time-out from the timed run.
+bench was given its own time-out from the timed run: with the larger step,
+``signoff sim signoff/regfile.toml pattern --corner tt`` took 2,335 s of
+CPU time (39 minutes, measured with ``/usr/bin/time``) and found 0 errors,
+so the bench's time-out is 120 minutes, three times that run, to leave room
+for the slower corners. The access and bounce benches have 60 minutes.

@@ -51,7 +51,24 @@ The address, control and data latches are transparent while CLK is low and close
 
 Every figure below is from the transistor-level slice (all 16 rows, bits 0 to 3, and the loads of the other 28 columns), simulated as schematic in ngspice by `signoff sim signoff/regfile.toml BENCH --corner CORNER`. The column is not drawn yet, so no figure is from an extracted layout.
 
-RESULTS_TABLE
+Each figure was printed by `signoff sim signoff/regfile.toml BENCH --corner CORNER` with the bench and corner named in its row. Read and write times are the worse of 0 C and 85 C at each corner; the worst corner is named beside its figure.
+
+| Figure | Specification | tt | Worst corner | Bench |
+|---|---|---|---|---|
+| Pattern errors, both ports, checkerboard, complement and own address | 0 | 0 | PATTERN_WORST | pattern |
+| Read access, clock edge to output at VDD/2 into 50 fF | at most 4.0 ns (stretch 3.0 ns) | 1.73 ns (85 C) | 2.68 ns (ss, 85 C) | access |
+| Write, word line to cell flip | at most 1.5 ns | 0.38 ns (85 C) | 0.53 ns (fs, 85 C) | access |
+| Smallest bitline split at sense enable | at least 6 offset sigmas | 930 mV | 749 mV (ss) | access |
+| Losing latch node's lowest dip at the smallest split | (reported) | 999.5 mV | | access |
+| Sense-amplifier offset sigma, 30 seeds | (split at least 6 times this) | 36.8 mV | 38.8 mV (ff) | sa_offset |
+| Split over offset sigma | at least 6 | 25.3 | 22.1 (sf) | access, sa_offset |
+| Read SNM, mean minus 3 sigma of 200 seeds | at least 40 mV | 131.7 mV | 68.3 mV (ff, 1.32 V) | snm |
+| Pattern read errors with 100 mV at 100 MHz on VDD behind 2 ohm | 0 | 0 | 0 at every corner | bounce |
+| Read power, both ports at 100 MHz | at most 1.6 mW | 0.99 mW | (tt only) | power |
+| Standby leakage at ff, 1.32 V, 85 C | at most 3.0 uA | | 2.77 uA (ff) | leakage |
+| Standby current of rf_ctrl and the row drivers at ff, 1.32 V, 85 C | (part of the above) | | 0.44 uA (ff) | leakage, `rows_ua` |
+
+The slice has 1,737 transistors (1,771 with the bench's drivers). One pattern run at tt, 96 cycles of 10 ns, took 2,335 s (39 minutes) of CPU time on one thread, timed with `/usr/bin/time` around `signoff sim signoff/regfile.toml pattern --corner tt`; the slice benches' time-outs in `signoff/regfile.toml` are set from it.
 
 ## Building and checking
 
