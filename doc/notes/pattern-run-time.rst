@@ -18,4 +18,6 @@ bench was given its own time-out from the timed run: with the larger step,
 ``signoff sim signoff/regfile.toml pattern --corner tt`` took 2,335 s of
 CPU time (39 minutes, measured with ``/usr/bin/time``) and found 0 errors,
 so the bench's time-out is 120 minutes, three times that run, to leave room
-for the slower corners. The access and bounce benches have 60 minutes.
+for the slower corners. The same runs at the other corners took 1,918 s
+(ff), 2,187 s (fs), 2,685 s (sf) and 3,415 s (ss), each with 0 errors.
+The access and bounce benches have 60 minutes.

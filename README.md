@@ -55,7 +55,7 @@ Each figure was printed by `signoff sim signoff/regfile.toml BENCH --corner CORN
 
 | Figure | Specification | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| Pattern errors, both ports, checkerboard, complement and own address | 0 | 0 | PATTERN_WORST | pattern |
+| Pattern errors, both ports, checkerboard, complement and own address | 0 | 0 | 0 at every corner | pattern |
 | Read access, clock edge to output at VDD/2 into 50 fF | at most 4.0 ns (stretch 3.0 ns) | 1.73 ns (85 C) | 2.68 ns (ss, 85 C) | access |
 | Write, word line to cell flip | at most 1.5 ns | 0.38 ns (85 C) | 0.53 ns (fs, 85 C) | access |
 | Smallest bitline split at sense enable | at least 6 offset sigmas | 930 mV | 749 mV (ss) | access |
