@@ -62,7 +62,7 @@ Each figure was printed by `signoff sim signoff/regfile.toml BENCH --corner CORN
 | Losing latch node's lowest dip at the smallest split | (reported) | 999.5 mV | | access |
 | Sense-amplifier offset sigma, 30 seeds | (split at least 6 times this) | 36.8 mV | 38.8 mV (ff) | sa_offset |
 | Split over offset sigma | at least 6 | 25.3 | 22.1 (sf) | access, sa_offset |
-| Read SNM, mean minus 3 sigma of 200 seeds | at least 40 mV | 131.7 mV | 68.3 mV (ff, 1.32 V) | snm |
+| Read SNM, mean minus 3 sigma of 200 seeds | at least 40 mV | 131.7 mV (1.08 V) | 68.3 mV (ff, 1.32 V) | snm |
 | Pattern read errors with 100 mV at 100 MHz on VDD behind 2 ohm | 0 | 0 | 0 at every corner | bounce |
 | Read power, both ports at 100 MHz | at most 1.6 mW | 0.99 mW | (tt only) | power |
 | Standby leakage at ff, 1.32 V, 85 C | at most 3.0 uA | | 2.77 uA (ff) | leakage |
@@ -79,7 +79,7 @@ You need ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and 
 | `make sim` | Pattern bench of the slice at tt, printing its figures |
 | `make bench BENCH=access CORNER=sf` | Any one bench at one corner |
 | `make test` | Generated files against the generators, measurement tests, then `signoff run` on every configuration in `signoff/` |
-| `bash .ci/run` | What CI runs: installs the tools and calls `make test` |
+| `bash .ci/run` | What CI runs: installs the tools and calls `make test`; on a clean clone with 8 cores it took 3,374 s of wall time and 22,450 s of CPU time, and ended SIGNOFF OPEN |
 
 The slice netlists in `netlist/` and the bench stimulus in `benches/stim/` are written by `netlist/gen_netlists.py` and `python3 -m rfmeas.stimulus`, and `make test` fails when the committed copies differ from what they write.
 
