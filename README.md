@@ -49,9 +49,7 @@ The address, control and data latches are transparent while CLK is low and close
 
 ## Results
 
-Every figure below is from the transistor-level slice (all 16 rows, bits 0 to 3, and the loads of the other 28 columns), simulated as schematic in ngspice by `signoff sim signoff/regfile.toml BENCH --corner CORNER`. The column is not drawn yet, so no figure is from an extracted layout.
-
-Each figure was printed by `signoff sim signoff/regfile.toml BENCH --corner CORNER` with the bench and corner named in its row. Read and write times are the worse of 0 C and 85 C at each corner; the worst corner is named beside its figure.
+Every figure below is from the transistor-level slice (all 16 rows, bits 0 to 3, and the loads of the other 28 columns), simulated as schematic in ngspice. Each was printed by `signoff sim signoff/regfile.toml BENCH --corner CORNER` with the bench and corner named in its row, and the figures that `signoff run signoff/regfile.toml` prints were printed again, unchanged, by the CI run on a clean clone. The column is not drawn yet, so no figure is from an extracted layout. Read and write times are the worse of 0 C and 85 C at each corner; the worst corner is named beside its figure.
 
 | Figure | Specification | tt | Worst corner | Bench |
 |---|---|---|---|---|
