@@ -4,6 +4,8 @@ Register-file slice: read access, write time and bitline split
 
 vrow vdd_row 0 {vdd}
 vcol vdd_col 0 {vdd}
+vsa vdd_sa 0 {vdd}
+vwd vdd_wd 0 {vdd}
 
 .save v(clk) v(a_dout0) v(a_dout1) v(a_dout2) v(a_dout3) v(b_dout0) v(b_dout1) v(b_dout2) v(b_dout3)
 + v(xslice.sae_a) v(xslice.sae_b) v(xslice.wla15_far) v(xslice.bla0) v(xslice.bla1) v(xslice.bla2)

@@ -11,9 +11,13 @@ rsup vsup_bounced vmacro 2
 * row and column supplies taken behind the resistor
 vrow vmacro vdd_row 0
 vcol vmacro vdd_col 0
+vsa vmacro vdd_sa 0
+vwd vmacro vdd_wd 0
 
 * the other 28 columns draw seven times the slice's column current
 fcolumns vmacro 0 vcol 7
+famplifiers vmacro 0 vsa 7
+fwrite vmacro 0 vwd 7
 
 .save v(clk) v(xslice.sae_b) v(vbench) v(vmacro)
 + v(a_dout0) v(a_dout1) v(a_dout2) v(a_dout3) v(b_dout0) v(b_dout1) v(b_dout2) v(b_dout3)

@@ -4,6 +4,8 @@ Register-file slice: checkerboard, complement and own-address pattern on both po
 
 vrow vdd_row 0 {vdd}
 vcol vdd_col 0 {vdd}
+vsa vdd_sa 0 {vdd}
+vwd vdd_wd 0 {vdd}
 
 .save v(clk) v(a_dout0) v(a_dout1) v(a_dout2) v(a_dout3) v(b_dout0) v(b_dout1) v(b_dout2) v(b_dout3)
 .tran 100p 970n 0 500p

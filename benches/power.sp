@@ -4,15 +4,19 @@ Register-file slice: supply power with both ports reading alternating data
 
 vrow vdd_row 0 {vdd}
 vcol vdd_col 0 {vdd}
+vsa vdd_sa 0 {vdd}
+vwd vdd_wd 0 {vdd}
 
-.save i(vrow) i(vcol) v(clk)
+.save i(vrow) i(vcol) i(vsa) i(vwd) v(clk)
 .tran 50p 90n
 
 * the first two cycles settle the outputs; six whole cycles are averaged
 .meas tran row_current avg i(vrow) from=25n to=85n
 .meas tran column_current avg i(vcol) from=25n to=85n
+.meas tran amplifier_current avg i(vsa) from=25n to=85n
+.meas tran write_current avg i(vwd) from=25n to=85n
 .meas tran rows_mw param='-row_current*vdd*1e3'
-.meas tran columns_mw param='-8*column_current*vdd*1e3'
+.meas tran columns_mw param='-8*(column_current + amplifier_current + write_current)*vdd*1e3'
 .meas tran power_mw param='rows_mw + columns_mw'
 
 .control

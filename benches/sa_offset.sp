@@ -7,7 +7,7 @@ vcol vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
 * Periphery under test
-xdut bla bla_n blb blb_n pre_a_n pre_b_n sae_a sae_b we_en lat_open din dout_a dout_b vdd 0 rf_column_periphery
+xdut bla bla_n blb blb_n pre_a_n pre_b_n sae_a sae_b we_en lat_open din dout_a dout_b vdd vdd vdd 0 rf_column_periphery
 
 * Bitline wire, with the pair coupling and the supply tracks beside each pair
 xwirea bla 0 cparasitic c=3f

@@ -23,7 +23,7 @@ def column():
         BANNER,
         "* Track order: bla bla_n vss blb blb_n vdd, so each pair has a supply track on both sides.",
         f".subckt rf_column bla bla_n blb blb_n {wla} {wlb} pre_a_n pre_b_n sae_a sae_b "
-        "we_en lat_open din dout_a dout_b vdd vss",
+        "we_en lat_open din dout_a dout_b vdd vdd_sa vdd_wd vss",
     ]
 
     # cells
@@ -45,7 +45,7 @@ def column():
 
     # periphery
     lines.append("xper bla bla_n blb blb_n pre_a_n pre_b_n sae_a sae_b we_en lat_open din "
-                 "dout_a dout_b vdd vss rf_column_periphery")
+                 "dout_a dout_b vdd vdd_sa vdd_wd vss rf_column_periphery")
     lines.append(".ends rf_column")
     return lines
 
@@ -55,7 +55,7 @@ def slice_():
     ports += [f"a_addr{bit}" for bit in range(4)] + [f"a_din{bit}" for bit in range(COLUMNS)]
     ports += ["b_ce"] + [f"b_addr{bit}" for bit in range(4)]
     ports += [f"a_dout{bit}" for bit in range(COLUMNS)] + [f"b_dout{bit}" for bit in range(COLUMNS)]
-    ports += ["vdd_row", "vdd_col", "vdd_load", "vss"]
+    ports += ["vdd_row", "vdd_col", "vdd_sa", "vdd_wd", "vdd_load", "vss"]
     a_addr = " ".join(f"a_addr{bit}" for bit in range(4))
     b_addr = " ".join(f"b_addr{bit}" for bit in range(4))
     a_addr_q = " ".join(f"a_addr_q{bit}" for bit in range(4))
@@ -99,7 +99,7 @@ def slice_():
         lines.append(
             f"xcol{bit} bla{bit} bla_n{bit} blb{bit} blb_n{bit} {wla_far} {wlb_far} "
             f"pre_a_n pre_b_n sae_a sae_b we_en lat_open a_din{bit} a_dout{bit} b_dout{bit} "
-            "vdd_col vss rf_column")
+            "vdd_col vdd_sa vdd_wd vss rf_column")
 
     # second-neighbour coupling across the supply track at each column boundary;
     # bit 3's outer neighbour is bit 4, which carries bit 0's pattern
