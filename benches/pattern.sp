@@ -1,4 +1,4 @@
-Register-file slice: checkerboard, complement and own-address pattern on both ports
+Register-file slice: checkerboard marched to its complement on both ports
 .include benches/slice_harness.inc
 .include benches/stim/pattern.inc
 
@@ -8,7 +8,7 @@ vsa vdd_sa 0 {vdd}
 vwd vdd_wd 0 {vdd}
 
 .save v(clk) v(a_dout0) v(a_dout1) v(a_dout2) v(a_dout3) v(b_dout0) v(b_dout1) v(b_dout2) v(b_dout3)
-.tran 100p 970n 0 500p
+.tran 100p 650n 0 500p
 
 .control
 run

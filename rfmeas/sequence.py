@@ -49,10 +49,6 @@ def checkerboard(row, inverted=False):
     return word
 
 
-def own_address(row):
-    return tuple((row >> bit) & 1 for bit in range(BITS))
-
-
 def write_phase(words):
     """Write every row on port A while port B reads.
 
@@ -72,15 +68,29 @@ def read_phase():
     return [Cycle(a_read=row, b_read=(ROWS - row) % ROWS) for row in range(ROWS)]
 
 
-def pattern():
-    """Checkerboard, its complement, then each word's own address."""
+def march_up(new):
+    """March element up on port A: read each row, then write it with new data.
+
+    Port B reads each row beside port A's read and again in the next cycle,
+    when exactly the rows below it hold new data.
+    """
     cycles = []
-    cycles += write_phase(checkerboard)
-    cycles += read_phase()
-    cycles += write_phase(lambda row: checkerboard(row, inverted=True))
-    cycles += read_phase()
-    cycles += write_phase(own_address)
-    cycles += read_phase()
+    for row in range(ROWS):
+        cycles.append(Cycle(a_read=row, b_read=row))
+        cycles.append(Cycle(a_write=row, a_data=new(row), b_read=(row - 1) % ROWS))
+    return cycles
+
+
+def read_down():
+    """Read every row on both ports, port A from the top and port B from the bottom."""
+    return [Cycle(a_read=ROWS - 1 - step, b_read=step) for step in range(ROWS)]
+
+
+def pattern():
+    """Checkerboard written, marched to its complement, and read back."""
+    cycles = write_phase(checkerboard)
+    cycles += march_up(lambda row: checkerboard(row, inverted=True))
+    cycles += read_down()
     return cycles
 
 
