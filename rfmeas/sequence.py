@@ -99,8 +99,29 @@ def power():
     return cycles, preload_checkerboard()
 
 
+@dataclass(frozen=True)
+class Standby:
+    """One standby state of the leakage bench, set through deck parameters."""
+
+    output: int
+    data: int
+    inverted: bool
+
+    def parameters(self):
+        return {"out_level": self.output, "din_level": self.data, "flip": int(self.inverted)}
+
+
+def standby_states():
+    """Both output levels against both data-latch levels, each array state twice."""
+    return [Standby(0, 0, False), Standby(0, 1, True), Standby(1, 0, True), Standby(1, 1, False)]
+
+
 def leakage():
-    """Clock stopped low from the start, array preloaded."""
+    """Clock stopped low from the start, array preloaded with the checkerboard.
+
+    The output level, the level on A_DIN and the array's complement are deck
+    parameters, so one deck runs every standby state.
+    """
     return [], preload_checkerboard()
 
 
