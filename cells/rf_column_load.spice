@@ -1,18 +1,30 @@
 * Control-line load of 28 columns
 
-.subckt rf_column_load sae_a sae_b pre_a_n pre_b_n we_en lat_open vdd vss
+.subckt rf_column_load sae_a sae_b pre_a_n pre_a_n_far pre_b_n pre_b_n_far
++ we_en we_en_far lat_open vdd vss
 
 * wire across 28 columns, 84 um of Metal3
 xcwsa sae_a vss cparasitic c=12f
 xcwsb sae_b vss cparasitic c=12f
-xcwpa pre_a_n vss cparasitic c=12f
-xcwpb pre_b_n vss cparasitic c=12f
-xcwwe we_en vss cparasitic c=12f
 xcwlo lat_open vss cparasitic c=12f
 
-* precharge gates, 2.5u of PMOS a column
-xpa vdd pre_a_n vdd vdd sg13_lv_pmos w=70u l=0.13u ng=28
-xpb vdd pre_b_n vdd vdd sg13_lv_pmos w=70u l=0.13u ng=28
+* precharge and write-enable lines to the far column, 96 um of Metal3 as a pi
+* These lines gate the word line and the write, so the slice's columns hang
+* on their far ends. A silicided poly resistor of 42 ohm carries the wire
+* resistance, as in rf_wl_load.
+xrpa pre_a_n pre_a_n_far vss rsil w=1u l=4.8u
+xcpan pre_a_n vss cparasitic c=7f
+xcpaf pre_a_n_far vss cparasitic c=7f
+xrpb pre_b_n pre_b_n_far vss rsil w=1u l=4.8u
+xcpbn pre_b_n vss cparasitic c=7f
+xcpbf pre_b_n_far vss cparasitic c=7f
+xrwe we_en we_en_far vss rsil w=1u l=4.8u
+xcwen we_en vss cparasitic c=7f
+xcwef we_en_far vss cparasitic c=7f
+
+* precharge gates, 2.5u of PMOS a column, all at the far end
+xpa vdd pre_a_n_far vdd vdd sg13_lv_pmos w=70u l=0.13u ng=28
+xpb vdd pre_b_n_far vdd vdd sg13_lv_pmos w=70u l=0.13u ng=28
 
 * sense enable, 1.6u NMOS and 0.9u PMOS a column
 xsan vss sae_a vss vss sg13_lv_nmos w=44.8u l=0.13u ng=28
@@ -20,8 +32,9 @@ xsap vdd sae_a vdd vdd sg13_lv_pmos w=25.2u l=0.13u ng=28
 xsbn vss sae_b vss vss sg13_lv_nmos w=44.8u l=0.13u ng=28
 xsbp vdd sae_b vdd vdd sg13_lv_pmos w=25.2u l=0.13u ng=28
 
-* write enable, two 1u pull-down gates a column
-xwe vss we_en vss vss sg13_lv_nmos w=56u l=0.13u ng=28
+* write enable, a 1u pull-down tail and the hold inverter a column
+xwen vss we_en_far vss vss sg13_lv_nmos w=36.4u l=0.13u ng=28
+xwep vdd we_en_far vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=28
 
 * data-latch clock, 0.3u of each type a column
 xlon vss lat_open vss vss sg13_lv_nmos w=8.4u l=0.13u ng=28

@@ -2,25 +2,27 @@
 
 .subckt rf_delay_chain rwl rd_en sae vdd vss
 
-* slow stage, falls through minimum NMOS in series
-* The series stack sets the chain delay and follows the cell read current
-* across corners. Add or remove devices here to tune it.
-xp1 n1 rwl vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xn1a n1 rwl n1a vss sg13_lv_nmos w=0.5u l=0.13u
-xn1b n1a rwl vss vss sg13_lv_nmos w=0.5u l=0.13u
+* slow stage, four replica read paths on a replica bitline
+* Each path is a cell's access device on the replica word line over its
+* pull-down, with read enable as the pull-down gate, so this edge follows
+* the cell current across corners. The wire model stands in for the bitline
+* wire and follows the cap corner.
+xp1a rbl rwl vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp1b rbl rd_en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn1a rbl rwl n1 vss sg13_lv_nmos w=0.6u l=0.13u ng=4
+xn1b n1 rd_en vss vss sg13_lv_nmos w=2u l=0.13u ng=4
+xc1 rbl vss cparasitic c=20f
 
-* restoring stage, strong PMOS so that only NMOS edges set the delay
-xp2 n2 n1 vdd vdd sg13_lv_pmos w=3u l=0.2u ng=2
-xn2 n2 n1 vss vss sg13_lv_nmos w=1u l=0.13u
+* detect the replica bitline, strong PMOS so it trips after a few hundred mV
+xp2 n2 rbl vdd vdd sg13_lv_pmos w=2u l=0.2u
+xn2 n2 rbl vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* read gate, wide NMOS stack for a fast falling sae_n
-xp3a sae_n n2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
-xp3b sae_n rd_en vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
-xn3a sae_n n2 n3 vss sg13_lv_nmos w=5u l=0.13u ng=2
-xn3b n3 rd_en vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+* fast NMOS edge into the driver gate
+xp3 sae_n n2 vdd vdd sg13_lv_pmos w=1u l=0.2u
+xn3 sae_n n2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * sae driver for 32 columns, about 120 fF of gates and wire
-xp4 sae sae_n vdd vdd sg13_lv_pmos w=16u l=0.2u ng=8
+xp4 sae sae_n vdd vdd sg13_lv_pmos w=24u l=0.2u ng=12
 xn4 sae sae_n vss vss sg13_lv_nmos w=6u l=0.13u ng=4
 
 .ends rf_delay_chain

@@ -98,7 +98,7 @@ def slice_():
     for bit in range(COLUMNS):
         lines.append(
             f"xcol{bit} bla{bit} bla_n{bit} blb{bit} blb_n{bit} {wla_far} {wlb_far} "
-            f"pre_a_n pre_b_n sae_a sae_b we_en lat_open a_din{bit} a_dout{bit} b_dout{bit} "
+            f"pre_a_n_far pre_b_n_far sae_a sae_b we_en_far lat_open a_din{bit} a_dout{bit} b_dout{bit} "
             "vdd_col vdd_sa vdd_wd vss rf_column")
 
     # second-neighbour coupling across the supply track at each column boundary;
@@ -108,8 +108,10 @@ def slice_():
         neighbour = (bit + 1) % COLUMNS
         lines.append(f"xcs_col{bit} blb_n{bit} bla{neighbour} cparasitic c={WIRE_ACROSS_SHIELD}")
 
+    # the slice's columns sit at the far end of the precharge and write-enable lines
     lines += ["", "* the other 28 columns on the periphery's control lines",
-              "xcolload sae_a sae_b pre_a_n pre_b_n we_en lat_open vdd_load vss rf_column_load",
+              "xcolload sae_a sae_b pre_a_n pre_a_n_far pre_b_n pre_b_n_far we_en we_en_far lat_open "
+              "vdd_load vss rf_column_load",
               ".ends rf_slice"]
     return lines
 

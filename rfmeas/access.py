@@ -1,5 +1,7 @@
-"""Read access, write time, bitline split and latch dip of the access bench"""
+"""Read access, write time, bitline split, write levels and precharge interlock of the access bench"""
 
+import math
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -9,6 +11,13 @@ from rfmeas.pattern import rising_edges, supply
 from rfmeas.wrdata import MeasurementError, crossing, load, main_guard, report, run_dir, value_at
 
 WAVES = "access.dat"
+AFTER_SENSE = 100e-12
+PRECHARGE_OFF = 0.9
+WORD_LINE_OPEN = 0.1
+
+
+class NoEdge(Exception):
+    """A signal that should switch does not, which is a circuit failure and not a bad record."""
 
 
 def probe(kind, port=None, bit=None, row=None):
@@ -17,6 +26,7 @@ def probe(kind, port=None, bit=None, row=None):
         "clk": "clk",
         "dout": f"{port}_dout{bit}",
         "sae": f"xslice.sae_{port}",
+        "pre_n": f"xslice.pre_{port}_n_far",
         "bl": f"xslice.bl{port}{bit}",
         "bl_n": f"xslice.bl{port}_n{bit}",
         "wl": f"xslice.wl{port}{row}_far",
@@ -72,6 +82,25 @@ def writes(cycles, start):
     return flips
 
 
+def written_bits(cycles):
+    """(cycle, row, bit, new) of every bit that port A writes, flipped or not."""
+    return [(index, cycle.a_write, bit, cycle.a_data[bit])
+            for index, cycle in enumerate(cycles) if cycle.a_write is not None
+            for bit in range(sequence.BITS)]
+
+
+def open_rows(cycles):
+    """(cycle, port, row) of every word line that a cycle opens."""
+    result = []
+    for index, cycle in enumerate(cycles):
+        a_row = cycle.a_read if cycle.a_read is not None else cycle.a_write
+        if a_row is not None:
+            result.append((index, "a", a_row))
+        if cycle.b_read is not None:
+            result.append((index, "b", cycle.b_read))
+    return result
+
+
 class Record:
     def __init__(self, waves, vdd):
         self.waves = waves
@@ -83,10 +112,14 @@ class Record:
             raise MeasurementError(f"{name} is not in the record")
         return self.waves[name]
 
-    def cross(self, name, rising, after, before):
-        when = crossing(self.time, self[name], self.vdd / 2, rising, after)
+    def cross(self, name, rising, after, before, fraction=0.5):
+        signal = self[name]
+        try:
+            when = crossing(self.time, signal, self.vdd * fraction, rising, after)
+        except MeasurementError:
+            raise NoEdge(f"{name} does not cross {fraction:g} VDD after {after:g}") from None
         if when > before:
-            raise MeasurementError(f"{name} crosses VDD/2 only at {when:g}, after {before:g}")
+            raise NoEdge(f"{name} crosses {fraction:g} VDD only at {when:g}, after {before:g}")
         return when
 
     def at(self, name, when):
@@ -99,25 +132,31 @@ class Record:
         return float(np.min(self[name][window]))
 
 
-def check_values(record, read_list, edges):
+def read_errors(record, read_list, edges):
+    errors = 0
     for read in read_list:
         level = record.at(probe("dout", read.port, read.bit), edges[read.cycle] + sequence.SAMPLE_AFTER)
         if (level > record.vdd / 2) != bool(read.value):
-            raise MeasurementError(f"cycle {read.cycle} port {read.port} bit {read.bit} "
-                                   f"reads {level:.3f} V, expected {read.value}")
+            print(f"miss: cycle {read.cycle} port {read.port} bit {read.bit} "
+                  f"reads {level:.3f} V, expected {read.value}")
+            errors += 1
+    return errors
 
 
-def check_no_sense_on_write(record, cycles, edges):
+def sense_on_write(record, cycles, edges):
+    count = 0
     for index, cycle in enumerate(cycles):
         if cycle.a_write is None:
             continue
         start, stop = edges[index], edges[index] + sequence.PERIOD / 2
         window = (record.time >= start) & (record.time <= stop)
         if np.max(record[probe("sae", "a")][window]) > record.vdd / 2:
-            raise MeasurementError(f"port A's sense enable fires in write cycle {index}")
+            print(f"miss: port A's sense enable fires in write cycle {index}")
+            count += 1
+    return count
 
 
-def read_times(record, read_list, edges):
+def read_time(record, read_list, edges):
     times = []
     for read in read_list:
         if read.timed:
@@ -130,16 +169,20 @@ def read_times(record, read_list, edges):
     return max(times)
 
 
+def split_at(record, read, when):
+    high = record.at(probe("bl", read.port, read.bit), when)
+    low = record.at(probe("bl_n", read.port, read.bit), when)
+    return (high - low) if read.value else (low - high)
+
+
 def splits(record, read_list, edges):
-    """Split at sense enable of every read, as (split, read, sense time)."""
+    """Split at sense enable and AFTER_SENSE later, as (split, split after, read, sense time)."""
     result = []
     for read in read_list:
         edge = edges[read.cycle]
         sense = record.cross(probe("sae", read.port), True, edge, edge + sequence.PERIOD / 2)
-        high = record.at(probe("bl", read.port, read.bit), sense)
-        low = record.at(probe("bl_n", read.port, read.bit), sense)
-        split = (high - low) if read.value else (low - high)
-        result.append((split, read, sense))
+        result.append((split_at(record, read, sense), split_at(record, read, sense + AFTER_SENSE),
+                       read, sense))
     return result
 
 
@@ -152,7 +195,7 @@ def latch_dip(record, read, sense):
     return lowest, record.at(probe(winner, read.port, read.bit), trip)
 
 
-def write_times(record, flips, edges):
+def write_time(record, flips, edges):
     times = []
     for cycle, row, bit, _old, new in flips:
         edge = edges[cycle]
@@ -167,24 +210,85 @@ def write_times(record, flips, edges):
     return max(times)
 
 
+def write_levels(record, bits, edges):
+    """Lowest level of the bitline that stays high, and the lowest '1' node as the word line closes."""
+    if not bits:
+        raise MeasurementError("the sequence writes nothing")
+    undriven = []
+    high_node = []
+    for cycle, row, bit, new in bits:
+        edge = edges[cycle]
+        word_line = probe("wl", "a", row=row)
+        opened = record.cross(word_line, True, edge, edge + sequence.PERIOD / 2)
+        closed = record.cross(word_line, False, opened, edge + sequence.PERIOD)
+        line = "bl" if new else "bl_n"
+        undriven.append(record.lowest(probe(line, "a", bit), edge, closed))
+        high_node.append(record.at(probe("q" if new else "q_n", bit=bit, row=row), closed))
+    return min(undriven), min(high_node)
+
+
+def interlock(record, opened, edges):
+    """Smallest time from pre_n at 90% to the open word line at 10%, at the far column."""
+    margins = []
+    for cycle, port, row in opened:
+        edge = edges[cycle]
+        stop = edge + sequence.PERIOD / 2
+        precharge_off = record.cross(probe("pre_n", port), True, edge, stop, PRECHARGE_OFF)
+        word_line = record.cross(probe("wl", port, row=row), True, edge, stop, WORD_LINE_OPEN)
+        margins.append(word_line - precharge_off)
+    if not margins:
+        raise MeasurementError("no cycle opens a word line")
+    return min(margins)
+
+
+def attempt(function, *arguments):
+    """Run one measurement, giving None with a note where the circuit fails to switch."""
+    try:
+        return function(*arguments)
+    except NoEdge as failure:
+        print(f"miss: {failure}")
+        return None
+
+
+def scaled(value, scale):
+    return math.nan if value is None else value * scale
+
+
 def measure(waves, vdd):
     cycles, start = sequence.access()
     record = Record(waves, vdd)
     edges = rising_edges(record.time, record[probe("clk")], vdd, len(cycles))
     read_list = reads(cycles, start)
-    check_values(record, read_list, edges)
-    check_no_sense_on_write(record, cycles, edges)
-    figures = {"read_ns": read_times(record, read_list, edges) * 1e9,
-               "write_ns": write_times(record, writes(cycles, start), edges) * 1e9}
-    split, read, sense = min(splits(record, read_list, edges), key=lambda item: item[0])
-    figures["split_mv"] = split * 1e3
-    lowest, trip = latch_dip(record, read, sense)
-    figures["dip_min_mv"] = lowest * 1e3
-    figures["done_trip_mv"] = trip * 1e3
+
+    # functional checks
+    errors = read_errors(record, read_list, edges) + sense_on_write(record, cycles, edges)
+    figures = {"errors": errors}
+
+    # timing, void when a read is wrong
+    read_ns = scaled(attempt(read_time, record, read_list, edges), 1e9)
+    figures["read_ns"] = math.nan if errors else read_ns
+    figures["write_ns"] = scaled(attempt(write_time, record, writes(cycles, start), edges), 1e9)
+
+    # bitline split over the same reads, at sense enable and after kickback
+    measured = attempt(splits, record, read_list, edges)
+    smallest = min(measured, key=lambda item: item[0]) if measured else None
+    figures["split_mv"] = scaled(smallest and smallest[0], 1e3)
+    figures["split_after_mv"] = scaled(measured and min(item[1] for item in measured), 1e3)
+    dip = smallest and attempt(latch_dip, record, smallest[2], smallest[3])
+    figures["dip_min_mv"] = scaled(dip and dip[0], 1e3)
+    figures["done_trip_mv"] = scaled(dip and dip[1], 1e3)
+
+    # write levels and precharge interlock
+    levels = attempt(write_levels, record, written_bits(cycles), edges)
+    figures["undriven_bl_mv"] = scaled(levels and levels[0], 1e3)
+    figures["one_node_mv"] = scaled(levels and levels[1], 1e3)
+    figures["interlock_ps"] = scaled(attempt(interlock, record, open_rows(cycles), edges), 1e12)
     return figures
 
 
 def main():
+    print("measuring the access record")
+    sys.stdout.flush()
     figures = measure(load(run_dir() / WAVES), supply())
     for name, value in figures.items():
         report(name, value)
