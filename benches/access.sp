@@ -8,20 +8,22 @@ vsa vdd_sa 0 {vdd}
 vwd vdd_wd 0 {vdd}
 
 .save v(clk) v(a_dout0) v(a_dout1) v(a_dout2) v(a_dout3) v(b_dout0) v(b_dout1) v(b_dout2) v(b_dout3)
-+ v(xslice.sae_a) v(xslice.sae_b) v(xslice.wla15_far) v(xslice.bla0) v(xslice.bla1) v(xslice.bla2)
-+ v(xslice.bla3) v(xslice.blb0) v(xslice.blb1) v(xslice.blb2) v(xslice.blb3) v(xslice.bla_n0)
-+ v(xslice.bla_n1) v(xslice.bla_n2) v(xslice.bla_n3) v(xslice.blb_n0) v(xslice.blb_n1)
-+ v(xslice.blb_n2) v(xslice.blb_n3) v(xslice.xcol0.xrow15.q) v(xslice.xcol1.xrow15.q)
-+ v(xslice.xcol2.xrow15.q) v(xslice.xcol3.xrow15.q) v(xslice.xcol0.xrow15.q_n)
-+ v(xslice.xcol1.xrow15.q_n) v(xslice.xcol2.xrow15.q_n) v(xslice.xcol3.xrow15.q_n)
-+ v(xslice.xcol0.xper.xsa_a.sl) v(xslice.xcol1.xper.xsa_a.sl) v(xslice.xcol2.xper.xsa_a.sl)
-+ v(xslice.xcol3.xper.xsa_a.sl) v(xslice.xcol0.xper.xsa_b.sl) v(xslice.xcol1.xper.xsa_b.sl)
-+ v(xslice.xcol2.xper.xsa_b.sl) v(xslice.xcol3.xper.xsa_b.sl) v(xslice.xcol0.xper.xsa_a.sl_n)
-+ v(xslice.xcol1.xper.xsa_a.sl_n) v(xslice.xcol2.xper.xsa_a.sl_n) v(xslice.xcol3.xper.xsa_a.sl_n)
-+ v(xslice.xcol0.xper.xsa_b.sl_n) v(xslice.xcol1.xper.xsa_b.sl_n) v(xslice.xcol2.xper.xsa_b.sl_n)
-+ v(xslice.xcol3.xper.xsa_b.sl_n) v(xslice.xcol0.xper.xsa_a.done) v(xslice.xcol1.xper.xsa_a.done)
-+ v(xslice.xcol2.xper.xsa_a.done) v(xslice.xcol3.xper.xsa_a.done) v(xslice.xcol0.xper.xsa_b.done)
-+ v(xslice.xcol1.xper.xsa_b.done) v(xslice.xcol2.xper.xsa_b.done) v(xslice.xcol3.xper.xsa_b.done)
++ v(xslice.sae_a) v(xslice.sae_b) v(xslice.pre_a_n_far) v(xslice.pre_b_n_far) v(xslice.wla6_far)
++ v(xslice.wla14_far) v(xslice.wla15_far) v(xslice.wlb6_far) v(xslice.wlb7_far) v(xslice.wlb14_far)
++ v(xslice.wlb15_far) v(xslice.bla0) v(xslice.bla1) v(xslice.bla2) v(xslice.bla3) v(xslice.bla_n0)
++ v(xslice.bla_n1) v(xslice.bla_n2) v(xslice.bla_n3) v(xslice.blb0) v(xslice.blb1) v(xslice.blb2)
++ v(xslice.blb3) v(xslice.blb_n0) v(xslice.blb_n1) v(xslice.blb_n2) v(xslice.blb_n3)
++ v(xslice.xcol0.xrow15.q) v(xslice.xcol1.xrow15.q) v(xslice.xcol2.xrow15.q)
++ v(xslice.xcol3.xrow15.q) v(xslice.xcol0.xrow15.q_n) v(xslice.xcol1.xrow15.q_n)
++ v(xslice.xcol2.xrow15.q_n) v(xslice.xcol3.xrow15.q_n) v(xslice.xcol0.xper.xsa_a.sl)
++ v(xslice.xcol1.xper.xsa_a.sl) v(xslice.xcol2.xper.xsa_a.sl) v(xslice.xcol3.xper.xsa_a.sl)
++ v(xslice.xcol0.xper.xsa_b.sl) v(xslice.xcol1.xper.xsa_b.sl) v(xslice.xcol2.xper.xsa_b.sl)
++ v(xslice.xcol3.xper.xsa_b.sl) v(xslice.xcol0.xper.xsa_a.sl_n) v(xslice.xcol1.xper.xsa_a.sl_n)
++ v(xslice.xcol2.xper.xsa_a.sl_n) v(xslice.xcol3.xper.xsa_a.sl_n) v(xslice.xcol0.xper.xsa_b.sl_n)
++ v(xslice.xcol1.xper.xsa_b.sl_n) v(xslice.xcol2.xper.xsa_b.sl_n) v(xslice.xcol3.xper.xsa_b.sl_n)
++ v(xslice.xcol0.xper.xsa_a.done) v(xslice.xcol1.xper.xsa_a.done) v(xslice.xcol2.xper.xsa_a.done)
++ v(xslice.xcol3.xper.xsa_a.done) v(xslice.xcol0.xper.xsa_b.done) v(xslice.xcol1.xper.xsa_b.done)
++ v(xslice.xcol2.xper.xsa_b.done) v(xslice.xcol3.xper.xsa_b.done)
 .tran 20p 80n 0 200p
 
 .control

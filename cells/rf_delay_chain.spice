@@ -11,7 +11,7 @@ xp1a rbl rwl vdd vdd sg13_lv_pmos w=1u l=0.13u
 xp1b rbl rd_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xn1a rbl rwl n1 vss sg13_lv_nmos w=0.6u l=0.13u ng=4
 xn1b n1 rd_en vss vss sg13_lv_nmos w=2u l=0.13u ng=4
-xc1 rbl vss cparasitic c=20f
+xc1 rbl vss cparasitic c=4f
 
 * detect the replica bitline, strong PMOS so it trips after a few hundred mV
 xp2 n2 rbl vdd vdd sg13_lv_pmos w=2u l=0.2u
