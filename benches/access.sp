@@ -15,15 +15,27 @@ vwd vdd_wd 0 {vdd}
 + v(xslice.blb3) v(xslice.blb_n0) v(xslice.blb_n1) v(xslice.blb_n2) v(xslice.blb_n3)
 + v(xslice.xcol0.xrow15.q) v(xslice.xcol1.xrow15.q) v(xslice.xcol2.xrow15.q)
 + v(xslice.xcol3.xrow15.q) v(xslice.xcol0.xrow15.q_n) v(xslice.xcol1.xrow15.q_n)
-+ v(xslice.xcol2.xrow15.q_n) v(xslice.xcol3.xrow15.q_n) v(xslice.xcol0.xper.xsa_a.sl)
-+ v(xslice.xcol1.xper.xsa_a.sl) v(xslice.xcol2.xper.xsa_a.sl) v(xslice.xcol3.xper.xsa_a.sl)
-+ v(xslice.xcol0.xper.xsa_b.sl) v(xslice.xcol1.xper.xsa_b.sl) v(xslice.xcol2.xper.xsa_b.sl)
-+ v(xslice.xcol3.xper.xsa_b.sl) v(xslice.xcol0.xper.xsa_a.sl_n) v(xslice.xcol1.xper.xsa_a.sl_n)
-+ v(xslice.xcol2.xper.xsa_a.sl_n) v(xslice.xcol3.xper.xsa_a.sl_n) v(xslice.xcol0.xper.xsa_b.sl_n)
-+ v(xslice.xcol1.xper.xsa_b.sl_n) v(xslice.xcol2.xper.xsa_b.sl_n) v(xslice.xcol3.xper.xsa_b.sl_n)
-+ v(xslice.xcol0.xper.xsa_a.done) v(xslice.xcol1.xper.xsa_a.done) v(xslice.xcol2.xper.xsa_a.done)
-+ v(xslice.xcol3.xper.xsa_a.done) v(xslice.xcol0.xper.xsa_b.done) v(xslice.xcol1.xper.xsa_b.done)
-+ v(xslice.xcol2.xper.xsa_b.done) v(xslice.xcol3.xper.xsa_b.done)
++ v(xslice.xcol2.xrow15.q_n) v(xslice.xcol3.xrow15.q_n)
+
+* amplifier nodes under the extracted column's flat names, then the schematic's
+* ngspice drops a missing name without a word, so the measurement checks them.
+.save v(xslice.xcol0.xper.xsa_a_sl) v(xslice.xcol1.xper.xsa_a_sl) v(xslice.xcol2.xper.xsa_a_sl)
++ v(xslice.xcol3.xper.xsa_a_sl) v(xslice.xcol0.xper.xsa_b_sl) v(xslice.xcol1.xper.xsa_b_sl)
++ v(xslice.xcol2.xper.xsa_b_sl) v(xslice.xcol3.xper.xsa_b_sl) v(xslice.xcol0.xper.xsa_a_sl_n)
++ v(xslice.xcol1.xper.xsa_a_sl_n) v(xslice.xcol2.xper.xsa_a_sl_n) v(xslice.xcol3.xper.xsa_a_sl_n)
++ v(xslice.xcol0.xper.xsa_b_sl_n) v(xslice.xcol1.xper.xsa_b_sl_n) v(xslice.xcol2.xper.xsa_b_sl_n)
++ v(xslice.xcol3.xper.xsa_b_sl_n) v(xslice.xcol0.xper.xsa_a_done) v(xslice.xcol1.xper.xsa_a_done)
++ v(xslice.xcol2.xper.xsa_a_done) v(xslice.xcol3.xper.xsa_a_done) v(xslice.xcol0.xper.xsa_b_done)
++ v(xslice.xcol1.xper.xsa_b_done) v(xslice.xcol2.xper.xsa_b_done) v(xslice.xcol3.xper.xsa_b_done)
++ v(xslice.xcol0.xper.xsa_a.sl) v(xslice.xcol1.xper.xsa_a.sl) v(xslice.xcol2.xper.xsa_a.sl)
++ v(xslice.xcol3.xper.xsa_a.sl) v(xslice.xcol0.xper.xsa_b.sl) v(xslice.xcol1.xper.xsa_b.sl)
++ v(xslice.xcol2.xper.xsa_b.sl) v(xslice.xcol3.xper.xsa_b.sl) v(xslice.xcol0.xper.xsa_a.sl_n)
++ v(xslice.xcol1.xper.xsa_a.sl_n) v(xslice.xcol2.xper.xsa_a.sl_n) v(xslice.xcol3.xper.xsa_a.sl_n)
++ v(xslice.xcol0.xper.xsa_b.sl_n) v(xslice.xcol1.xper.xsa_b.sl_n) v(xslice.xcol2.xper.xsa_b.sl_n)
++ v(xslice.xcol3.xper.xsa_b.sl_n) v(xslice.xcol0.xper.xsa_a.done) v(xslice.xcol1.xper.xsa_a.done)
++ v(xslice.xcol2.xper.xsa_a.done) v(xslice.xcol3.xper.xsa_a.done) v(xslice.xcol0.xper.xsa_b.done)
++ v(xslice.xcol1.xper.xsa_b.done) v(xslice.xcol2.xper.xsa_b.done) v(xslice.xcol3.xper.xsa_b.done)
+.option klu
 .tran 20p 80n 0 200p
 
 .control

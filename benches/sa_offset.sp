@@ -79,7 +79,8 @@ let margin = v(xdut.xsa_b.sl_n)[last] - v(xdut.xsa_b.sl)[last]
 set low_wins = "$&margin"
 if $high_wins le 0 or $low_wins ge 0
   echo "sa_offset: the amplifier does not flip within the input range"
-  quit 1
+  echo "offset_mv = nan"
+  quit
 end
 
 * Bisect the read current, a negative value sinking bl

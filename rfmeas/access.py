@@ -32,11 +32,19 @@ def probe(kind, port=None, bit=None, row=None):
         "wl": f"xslice.wl{port}{row}_far",
         "q": f"xslice.xcol{bit}.xrow{row}.q",
         "q_n": f"xslice.xcol{bit}.xrow{row}.q_n",
-        "sl": f"xslice.xcol{bit}.xper.xsa_{port}.sl",
-        "sl_n": f"xslice.xcol{bit}.xper.xsa_{port}.sl_n",
-        "done": f"xslice.xcol{bit}.xper.xsa_{port}.done",
     }
+    if kind in ("sl", "sl_n", "done"):
+        return amplifier_node(kind, port, bit)
     return names[kind]
+
+
+def amplifier_node(node, port, bit):
+    """Names of an amplifier node, extracted column first, then the schematic's hierarchy.
+
+    The extracted column is one flat subcircuit, so xsa_a.sl becomes xsa_a_sl.
+    """
+    column = f"xslice.xcol{bit}.xper"
+    return (f"{column}.xsa_{port}_{node}", f"{column}.xsa_{port}.{node}")
 
 
 @dataclass
@@ -108,9 +116,10 @@ class Record:
         self.vdd = vdd
 
     def __getitem__(self, name):
-        if name not in self.waves:
-            raise MeasurementError(f"{name} is not in the record")
-        return self.waves[name]
+        for candidate in (name,) if isinstance(name, str) else name:
+            if candidate in self.waves:
+                return self.waves[candidate]
+        raise MeasurementError(f"{name} is not in the record")
 
     def cross(self, name, rising, after, before, fraction=0.5):
         signal = self[name]
@@ -259,6 +268,12 @@ def measure(waves, vdd):
     record = Record(waves, vdd)
     edges = rising_edges(record.time, record[probe("clk")], vdd, len(cycles))
     read_list = reads(cycles, start)
+
+    # every amplifier probe, so that a renamed node can't vanish unnoticed
+    for port in "ab":
+        for bit in range(sequence.BITS):
+            for node in ("sl", "sl_n", "done"):
+                record[amplifier_node(node, port, bit)]
 
     # functional checks
     errors = read_errors(record, read_list, edges) + sense_on_write(record, cycles, edges)

@@ -217,3 +217,31 @@ def test_truncated_record_fails():
     waves = {name: values[keep] for name, values in waves.items()}
     with pytest.raises(MeasurementError):
         access.measure(waves, VDD)
+
+
+def extracted(waves):
+    """The same record with the amplifier nodes under the extracted column's flat names."""
+    renamed = {}
+    for name, values in waves.items():
+        if ".xsa_" in name:
+            column, node = name.rsplit(".", 1)
+            name = f"{column}_{node}"
+        renamed[name] = values
+    return renamed
+
+
+def test_extracted_amplifier_names_give_the_same_figures():
+    waves = access_record()
+    schematic = access.measure(waves, VDD)
+    flat = access.measure(extracted(waves), VDD)
+    assert flat["dip_min_mv"] == pytest.approx(schematic["dip_min_mv"])
+    assert flat["done_trip_mv"] == pytest.approx(schematic["done_trip_mv"])
+
+
+@pytest.mark.parametrize("name", ["xslice.xcol0.xper.xsa_a_sl", "xslice.xcol1.xper.xsa_a_done"])
+def test_missing_extracted_amplifier_node_fails(name):
+    waves = extracted(access_record())
+    assert name in waves
+    del waves[name]
+    with pytest.raises(MeasurementError):
+        access.measure(waves, VDD)
