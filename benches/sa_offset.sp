@@ -61,27 +61,7 @@ ib blb 0 pwl(0 0 0.4n 0 0.42n {ineg} 0.88n {ineg} 0.9n 0)
 set wr_singlescale
 set wr_vecnames
 
-* Check that the input range brackets the flip
 set range = 8e-6
-alterparam ipos = $range
-alterparam ineg = 0
-reset
-run
-let last = length(time) - 1
-let margin = v(xdut.xsa_b.sl_n)[last] - v(xdut.xsa_b.sl)[last]
-set high_wins = "$&margin"
-alterparam ipos = 0
-alterparam ineg = $range
-reset
-run
-let last = length(time) - 1
-let margin = v(xdut.xsa_b.sl_n)[last] - v(xdut.xsa_b.sl)[last]
-set low_wins = "$&margin"
-if $high_wins le 0 or $low_wins ge 0
-  echo "sa_offset: the amplifier does not flip within the input range"
-  echo "offset_mv = nan"
-  quit
-end
 
 * Bisect the read current, a negative value sinking bl
 set low = "-$range"
@@ -108,8 +88,15 @@ repeat 10
   end
 end
 
-* Measure the input at the flip
+* Give up where the search ends at a limit of the range, because the amplifier never flipped
 let middle = ($low + $high) / 2
+if abs(middle) gt 0.99 * $range
+  echo "sa_offset: the amplifier does not flip within the input range"
+  echo "offset_mv = nan"
+  quit
+end
+
+* Measure the input at the flip
 if middle ge 0
   alterparam ipos = $&middle
   alterparam ineg = 0
