@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all generated check-generated sim bench measure-tests signoff test clean
+.PHONY: all generated check-generated sim bench measure-tests signoff test crossings clean
 
 all: generated
 
@@ -36,6 +36,12 @@ signoff:
 	done
 
 test: check-generated measure-tests signoff
+
+# each block's shortest bench at the crossings of the specified ranges, outside CI
+CROSSINGS := ff_hot_low,ss_passives_bcs,ff_passives_wcs
+crossings:
+	signoff sim crossings/regfile.toml access leakage snm --corner $(CROSSINGS)
+	signoff sim crossings/column.toml column_offset --corner $(CROSSINGS)
 
 clean:
 	rm -rf build .pytest_cache

@@ -158,3 +158,128 @@ Second review
        netlist, with its clock tree and buffers.
      - Not built yet; ``rf_ctrl`` is still a hand-written netlist of kit
        cells. Open row of ``signoff/pending``.
+
+Review of the first slice
+-------------------------
+
+The first slice was read and simulated at tt, ss and sf with the waveforms
+of one read and one write on each port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The leakage bench left every amplifier output at 0. With the outputs
+       at 1 an amplifier leaks 17.2 nA instead of 14.1 nA at ff, and the
+       macro comes to about 2.97 uA against the 3.0 uA limit.
+     - misses a row
+     - The bench takes the worst of both output levels and both data-latch
+       levels and splits it by supply pin. The dummy tristate and the long
+       keeper NMOS are gone, and the sense-enable buffer is a minimum stack.
+     - leakage bench at ff, row ``standby_leakage``
+   * - W2
+     - From tt to ss the chain's word-line-to-``sae`` time grew 1.50 times
+       and the cell's development 1.89 times, because two chain edges were
+       PMOS pull-ups.
+     - risk
+     - Sense enable comes from a replica bitline discharged by four replica
+       read paths, an NMOS pull-down, and then an NMOS edge into the
+       ``sae`` driver. The split 100 ps after ``sae`` is printed.
+     - access and sa_offset at every corner, rows ``split_ratio_*``
+   * - W3
+     - ``sae`` to ``dout`` took 1.0 ns of the 1.65 ns read at tt. The
+       completion gate tripped at 61 mV and the keeper took 31 of the
+       tristate's 103 uA.
+     - risk
+     - The tristate is driven through two NAND3 gates, the completion gate
+       trips near VDD/4, the third series NMOS is gone and the keeper's
+       pull-down is off during a read.
+     - access bench (``read_ns``, ``done_trip_mv``), row ``read_access``
+   * - W4
+     - The word line opened 56 ps before ``we_en`` and nothing held the
+       undriven bitline, which fell to 0.31 to 0.46 V. The new '1' node
+       reached only 1.04 to 1.15 V.
+     - risk
+     - PMOS hold stacks keep the undriven bitline at VDD while ``we_en`` is
+       high, and ``we_en`` is gated by ``pre_n`` alone, ahead of the word
+       line.
+     - access bench (``undriven_bl_mv``, ``one_node_mv``), row
+       ``write_time``
+   * - W5
+     - ``pre_n`` reached 90% only 16 ps before the word line reached 10% at
+       tt, and the margin was never measured at ff, fs or at the far column.
+     - risk
+     - The word line waits for a high-threshold sense of ``pre_n``, and the
+       slice hangs its columns on the far end of the precharge lines.
+     - access bench (``interlock_ps``), own row ``precharge_interlock`` at
+       every corner
+   * - W6
+     - Port B reading the row that port A writes sees both bitlines fall to
+       about 0.5 V with 53 mV of split, and returns undefined data.
+     - none, stated behaviour
+     - It stays the stated case of the README, and port B reads the new
+       word in the next cycle.
+     - pattern bench (the march reads each written row on port B in the
+       next cycle), row ``function``
+
+Review of the plan for the drawn column, the model and the logic
+----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Once extracted, the column is one flat subcircuit, so
+       ``xslice.xcol0.xper.xsa_a.sl`` becomes ``xslice.xcol0.xper.xsa_a_sl``,
+       and ngspice drops the missing ``.save`` without a word.
+     - blocks sign-off
+     - The access deck saves the extracted names beside the schematic's, the
+       measurement fails when neither is in the record, and leakage is split
+       by supply pins.
+     - access bench on the extracted column, ``tests/test_access.py``
+   * - V2
+     - With the first slice's benches, CI would take 318 to 391 CPU minutes,
+       past the 120 minutes that a 2-core machine has.
+     - blocks landing
+     - A pattern of 64 cycles with a read-then-write march, the KLU solver,
+       looser tolerances only where every figure moves by less than 2% at tt
+       and ss, and a budget per bench.
+     - CI timed with ``/usr/bin/time -v``, budget in ``doc/ci_budget.rst``
+   * - V3
+     - The model summed the bitline development as a delay beside word line
+       to ``sae``, which already contains it.
+     - misses a row
+     - The split sets the latch's resolution time and whether the read is
+       correct, and is no delay term.
+     - Not built yet. The model is an open row of ``signoff/pending``.
+   * - V4
+     - A planted fault that inverts ``sae`` made the measurement raise, which
+       is an error and no catch.
+     - blocks sign-off
+     - A functional failure prints its figure as nan or as an error count,
+       and a measurement exits non-zero only for a missing or garbled
+       record.
+     - ``tests/test_access.py``, offset bench, faults of
+       ``signoff/column.toml``
+   * - V5
+     - The model's setup and hold came from a run outside CI, and the flow's
+       setup slack times the latches against their own closing edge, not
+       the word-line gate.
+     - misses a row
+     - The model bench derives setup and hold from CLK to the latches
+       closed, address to predecode and CLK to the word-line gate on the
+       routed ``rf_ctrl``.
+     - Not built yet. The model and the routed ``rf_ctrl`` are open rows of
+       ``signoff/pending``.
