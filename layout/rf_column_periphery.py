@@ -182,9 +182,9 @@ def poly_contact(x, y):
 def strip_via(device, k, x, along="h"):
     """Via1 from strip k to Metal2 at x, with Metal1 reaching x if it lies beyond the strip."""
     y = device.strip(k)
-    left, right = min(x, device.x0), max(x, device.x1)
+    left, right = min(x - 0.145, device.x0), max(x + 0.145, device.x1)
     if right - left < 0.6:
-        left, right = min(left, x - 0.3), max(right, x + 0.3)
+        left, right = (left, left + 0.6) if left < WIDTH / 2 else (right - 0.6, right)
     box("m1", left, y - 0.08, right, y + 0.08)
     via(1, x, y, below=along, above="v")
 
@@ -315,14 +315,14 @@ def sense_amp(y_top, sae):
     tie_to_strip(input_b, 1, dummy)
     box("m1", dummy[0] - 0.13, input_b.strip(1), dummy[0] + 0.13, latch_n_b.strip(0))
     t.gate(gate_exit(input_b, [0], "l", "up", far=True), "bl_n")
-    t.touch("bl_n", y_top)
+    t.touch("bl_n", y_top - 1.1)
     input_a = hang("nmos", 1.2, 0.5, input_b.y0 - PAIR_GAP, ng=2, centre=PAIR_CENTRE)
     box("m1", input_a.x0, input_a.strip(2) - 0.08, input_a.x1, input_b.strip(0) + 0.08)
     middle = (input_a.strip(2) + input_b.strip(0)) / 2
     via(1, t["tail"], middle, below=None, above="v")
     t.touch("tail", middle)
     t.gate(gate_exit(input_a, [1], "l", "down", far=True), "bl")
-    t.touch("bl", y_top)
+    t.touch("bl", y_top - 0.6)
 
     # latch NMOS of the sl side, dummy at the bottom end
     latch_n_a = hang("nmos", 2.0, 0.2, input_a.y0 - CHANNEL, ng=2)
@@ -490,7 +490,10 @@ def sense_amp(y_top, sae):
 def supply_stack(x, y, x_line):
     """From a Metal2 supply wire at x up to the Metal5 supply line at x_line, jogging on Metal3."""
     via(2, x, y, below="v", above=None)
-    box("m3", min(x, x_line) - 0.145, y - 0.12, max(x, x_line) + 0.145, y + 0.12)
+    left, right = min(x, x_line) - 0.145, max(x, x_line) + 0.145
+    if right - left < 0.6:
+        left, right = (left, left + 0.6) if left < WIDTH / 2 else (right - 0.6, right)
+    box("m3", left, y - 0.12, right, y + 0.12)
     via(3, x_line, y, below=None, above=None)
     pad(4, x_line, y)
     via(4, x_line, y, below=None, above="v")
@@ -517,6 +520,113 @@ def well(tap_bottom, first_top, last_bottom):
     box("psd", 0.0, last_bottom - 0.18, WIDTH, first_top + 0.18)
 
 
+# Write driver tracks on Metal2, and the Metal4 tracks that carry port A's bitlines past its latch
+WD_X = {"bl": 0.25, "bl_n": 0.75, "pd_vss": 2.75, "vss": 0.25, "vdd_wd": 0.25, "store_n": 0.66, "lat_open_n": 1.07,
+        "data_n": 1.5, "lat_open": 1.93, "data": 2.34, "din": 2.75, "we_en": 1.5}
+BYPASS_X = {"bl": 1.75, "bl_n": 2.25}
+
+
+def bypass(x_from, x_to, y):
+    """Metal2 at x_from to Metal4 at x_to, jogging on Metal3."""
+    via(2, x_from, y, below="v", above=None)
+    box("m3", min(x_from, x_to) - 0.145, y - 0.12, max(x_from, x_to) + 0.145, y + 0.12)
+    via(3, x_to, y, below=None, above="v")
+
+
+# Port A write driver with its data latch, built from the top down
+def write_driver(y_top):
+    t = Tracks(WD_X)
+    rails = []
+
+    # pull-down stacks, write enable shared in the channel between them
+    pull_bn = hang("nmos", 2.0, 0.13, y_top, ng=2)
+    t.gate(gate_exit(pull_bn, [1], "l", "up"), "data")
+    gate_exit(pull_bn, [0], "r", "down", contact=False)
+    t.strip(pull_bn, 0, "bl_n")
+    t.strip(pull_bn, 2, "pd_vss")
+    pull_b = hang("nmos", 2.0, 0.13, pull_bn.y0 - CHANNEL, ng=2)
+    enable = gate_exit(pull_b, [1], "r", "up")
+    to_track(enable, t["we_en"])
+    via(2, t["we_en"], enable[1], below="v", above=None)
+    box("m2", t["we_en"] - 0.1, enable[1] - 0.36, t["we_en"] + 0.1, enable[1] + 0.36)
+    control("we_en", enable[1])
+    t.strip(pull_b, 2, "bl")
+    t.strip(pull_b, 0, "pd_vss")
+    t.gate(gate_exit(pull_b, [0], "l", "down"), "data_n")
+    rails.append(("vss", t["pd_vss"], pull_bn.strip(2)))
+    box("m2", t["pd_vss"] - 0.1, pull_bn.strip(2) - 0.36, t["pd_vss"] + 0.1, pull_bn.strip(2) + 0.36)
+
+    # bitlines leave Metal2 for the latch
+    hop = pull_b.y0 - DOUBLE
+    for k, net in enumerate(("bl", "bl_n")):
+        t.touch(net, hop - 0.5 * k)
+        bypass(t[net], BYPASS_X[net], hop - 0.5 * k)
+
+    # data latch NMOS
+    forward_n = hang("nmos", 0.3, 0.13, hop - 0.5 - DOUBLE, ng=2)
+    t.gate(gate_exit(forward_n, [1], "l", "up"), "data")
+    t.gate(gate_exit(forward_n, [0], "l", "down"), "store_n")
+    for k, net in enumerate(("data", "vss", "data_n")):
+        t.strip(forward_n, k, net)
+    input_n = hang("nmos", 0.3, 0.13, forward_n.y0 - DOUBLE, ng=2)
+    t.gate(gate_exit(input_n, [1], "r", "up"), "lat_open")
+    t.gate(gate_exit(input_n, [0], "r", "down"), "din")
+    t.strip(input_n, 0, "vss")
+    t.strip(input_n, 2, "store_n")
+    pad_strip(input_n, 1)
+    hold_n = hang("nmos", 0.3, 0.13, input_n.y0 - DOUBLE, ng=2)
+    t.gate(gate_exit(hold_n, [1], "r", "up"), "data")
+    t.gate(gate_exit(hold_n, [0], "l", "down"), "lat_open_n")
+    t.strip(hold_n, 0, "store_n")
+    t.strip(hold_n, 2, "vss")
+    pad_strip(hold_n, 1)
+    clock_n = hang("nmos", 0.15, 0.13, hold_n.y0 - DOUBLE)
+    latch_clock = gate_exit(clock_n, [0], "r", "up")
+    t.gate(latch_clock, "lat_open")
+    via(2, t["lat_open"], latch_clock[1], below="v", above=None)
+    control("lat_open", latch_clock[1])
+    t.strip(clock_n, 0, "vss")
+    t.strip(clock_n, 1, "lat_open_n")
+
+    # taps between the latch NMOS and PMOS
+    vss_rail, vdd_rail, p_top = tap_pair(clock_n.y0 - CHANNEL - 0.2)
+    for net, y in (("vss", vss_rail), ("vdd_wd", vdd_rail)):
+        via(1, t[net], y, below=None, above="v")
+        t.touch(net, y)
+        rails.append((net, t[net], y))
+
+    # data latch PMOS
+    clock_p = hang("pmos", 0.15, 0.13, p_top - CHANNEL)
+    t.gate(gate_exit(clock_p, [0], "r", "down"), "lat_open")
+    t.strip(clock_p, 0, "lat_open_n")
+    t.strip(clock_p, 1, "vdd_wd")
+    input_p = hang("pmos", 0.3, 0.13, clock_p.y0 - DOUBLE, ng=2)
+    t.gate(gate_exit(input_p, [0], "r", "down"), "din")
+    t.gate(gate_exit(input_p, [1], "l", "up"), "lat_open_n")
+    t.strip(input_p, 0, "vdd_wd")
+    t.strip(input_p, 2, "store_n")
+    pad_strip(input_p, 1)
+    hold_p = hang("pmos", 0.3, 0.13, input_p.y0 - DOUBLE, ng=2)
+    t.gate(gate_exit(hold_p, [0], "r", "down"), "lat_open")
+    t.gate(gate_exit(hold_p, [1], "r", "up"), "data")
+    t.strip(hold_p, 0, "store_n")
+    t.strip(hold_p, 2, "vdd_wd")
+    pad_strip(hold_p, 1)
+    forward_p = hang("pmos", 0.3, 0.13, hold_p.y0 - DOUBLE, ng=2)
+    t.gate(gate_exit(forward_p, [0], "l", "down"), "store_n")
+    t.gate(gate_exit(forward_p, [1], "r", "up"), "data")
+    for k, net in enumerate(("data", "vdd_wd", "data_n")):
+        t.strip(forward_p, k, net)
+    well(p_top, clock_p.y1, forward_p.y0)
+
+    # supplies up to Metal5
+    for net, x, y in rails:
+        supply_stack(x, y, SUPPLY[net])
+    t.draw()
+    t.bottom = forward_p.y0 - 0.31
+    return t
+
+
 def substrate_rail(y):
     """Substrate tie across the column with its Metal1 rail centred on y."""
     tap = layout.create_cell("ptap1", "SG13_dev", {"w": "2.6u", "l": "0.3u"})
@@ -535,7 +645,96 @@ def nwell(y0, y1):
     box("nwell", 0.0, y0, WIDTH, y1)
 
 
-if __name__ == "__main__" and CELL == "sa_test":
+def stack(x, y, low, high, pads="v"):
+    """Vias from metal low to metal high at one point, with upright pads between them."""
+    for level in range(low, high):
+        via(level, x, y, below=None, above=None)
+    for level in range(low + 1, high):
+        box("m%d" % level, x - 0.1, y - 0.36, x + 0.1, y + 0.36)
+    patch("m%d" % low, x, y, "v", side=0.005)
+    patch("m%d" % high, x, y, "v", side=0.005)
+
+
+# Whole column, from the array edge down
+def column():
+    # precharges and their well tie, next to the array
+    pull_b, equal_b = precharge(0.0, "b", "l")
+    pull_a, equal_a = precharge(equal_b.y1 + 0.35, "a", "r")
+    tap = layout.create_cell("ntap1", "SG13_dev", {"w": "2.4u", "l": "0.6u"})
+    tap_y = equal_a.y1 + 0.5
+    top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(0.3, tap_y)))
+    box("m1", 0.3, tap_y + 0.02, 2.85, tap_y + 0.58)
+    via(1, TRACK["vdd"], tap_y + 0.3, below="h", above="v")
+    top_y = tap_y + 0.6 + 0.6
+    nwell(pull_b.y0 - 0.31, top_y)
+    box("psd", 0.0, pull_b.y0 - 0.18, WIDTH, equal_a.y1 + 0.18)
+
+    # array supply tracks down to Metal5
+    box("m2", TRACK["vss"] - 0.1, top_y - 0.72, TRACK["vss"] + 0.1, top_y)
+    stack(TRACK["vss"], top_y - 0.36, 2, 5)
+    box("m2", TRACK["vdd"] - 0.1, pull_b.strip(1) - 0.15, TRACK["vdd"] + 0.1, top_y)
+    stack(TRACK["vdd"], top_y - 0.36, 2, 5)
+
+    # port B bitlines rise to Metal5 at the bottom of the precharges
+    for k, net in enumerate(("blb", "blb_n")):
+        y = pull_b.y0 + 0.3 + 0.5 * k
+        box("m2", TRACK[net] - 0.1, pull_b.strip(0) - 0.145, TRACK[net] + 0.1, top_y)
+        stack(TRACK[net], y, 2, 5)
+
+    # write driver, with port A's bitlines on Metal2 down to its latch
+    driver = write_driver(pull_b.y0 - 0.62)
+    for net in ("bla", "bla_n"):
+        box("m2", TRACK[net] - 0.1, driver.spans[net[:2] + net[3:]][0], TRACK[net] + 0.1, top_y)
+    label("din", "m2", driver["din"], sum(driver.spans["din"]) / 2)
+
+    # port A amplifier, its bitlines back from Metal4
+    amp_a = sense_amp(driver.bottom - 0.29, "sae_a")
+    for k, net in enumerate(("bl", "bl_n")):
+        y = driver.bottom - 0.29 - 0.6 - 0.5 * k
+        box("m4", BYPASS_X[net] - 0.1, y - 0.145, BYPASS_X[net] + 0.1, driver.spans[net][0])
+        via(3, BYPASS_X[net], y, below="h", above=None)
+        box("m3", SA_X[net] - 0.145, y - 0.12, BYPASS_X[net] + 0.145, y + 0.12)
+        via(2, SA_X[net], y, below="v", above=None)
+    label("dout_a", "m2", amp_a["dout"], sum(amp_a.spans["dout"]) / 2)
+
+    # port B amplifier, its bitlines down from Metal5
+    amp_b = sense_amp(amp_a.bottom - 0.03, "sae_b")
+    for k, net in enumerate(("blb", "blb_n")):
+        y = amp_a.bottom - 0.03 - 0.6 - 0.5 * k
+        x_to = SA_X[net[:2] + net[3:]]
+        box("m5", TRACK[net] - 0.1, y - 0.145, TRACK[net] + 0.1, pull_b.y0 + 0.3 + 0.5 * k)
+        via(4, TRACK[net], y, below="h", above=None)
+        box("m4", x_to - 0.145, y - 0.12, TRACK[net] + 0.145, y + 0.12)
+        via(3, x_to, y, below=None, above=None)
+        box("m3", x_to - 0.1, y - 0.36, x_to + 0.1, y + 0.36)
+        via(2, x_to, y, below="v", above=None)
+    label("dout_b", "m2", amp_b["dout"], sum(amp_b.spans["dout"]) / 2)
+
+    # supplies along the column, ports at the top edge
+    bottom = amp_b.bottom
+    supply_lines(bottom, top_y, SUPPLY)
+    for net in SUPPLY:
+        label(net, "m5", SUPPLY[net], bottom + 0.2)
+    for net in ("bla", "bla_n", "blb", "blb_n"):
+        label(net, "m2", TRACK[net], top_y - 0.1)
+    top.transform(db.DTrans(0, -bottom))
+
+
+if __name__ == "__main__" and CELL == "wd_test":
+    t = write_driver(40.0)
+    supply_lines(t.bottom, 40.0, ["vss", "vdd_wd"])
+    label("vss", "m5", SUPPLY["vss"], 39.0)
+    label("vdd", "m5", SUPPLY["vdd_wd"], 39.0)
+    box("m2", 0.15, t.spans["bl"][1], 0.35, 40.5)
+    box("m2", 0.65, t.spans["bl_n"][1], 0.85, 40.5)
+    for net in ("bl", "bl_n"):
+        box("m4", BYPASS_X[net] - 0.1, t.bottom, BYPASS_X[net] + 0.1, t.spans[net][0] + 0.2)
+        label(net, "m4", BYPASS_X[net], t.bottom + 0.1)
+    label("din", "m2", t["din"], sum(t.spans["din"]) / 2)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(OUTPUT, options)
+elif __name__ == "__main__" and CELL == "sa_test":
     t = sense_amp(40.0, "sae")
     supply_lines(t.bottom, 40.0, ["vss", "vdd_sa"])
     label("vss", "m5", SUPPLY["vss"], 39.0)
@@ -547,23 +746,10 @@ if __name__ == "__main__" and CELL == "sa_test":
     options.write_context_info = False
     layout.write(OUTPUT, options)
 elif __name__ == "__main__":
-    pull_b, equal_b = precharge(0.5, "b", "l")
-    pull_a, equal_a = precharge(equal_b.y1 + 0.35, "a", "r")
-    tap = layout.create_cell("ntap1", "SG13_dev", {"w": "2.4u", "l": "0.6u"})
-    tap_y = equal_a.y1 + 0.5
-    top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(0.3, tap_y)))
-    box("m1", 0.3, tap_y + 0.02, 2.85, tap_y + 0.58)
-    via(1, TRACK["vdd"], tap_y + 0.3, below="h", above="v")
-    top_y = tap_y + 0.6 + 0.6
-    nwell(pull_b.y0 - 0.31, top_y)
-    box("psd", 0.0, pull_b.y0 - 0.18, WIDTH, equal_a.y1 + 0.18)
-    for net in ("bla", "bla_n", "blb", "blb_n"):
-        box("m2", TRACK[net] - 0.1, pull_b.y0 if net.startswith("blb") else pull_b.y0, TRACK[net] + 0.1, top_y)
-        label(net, "m2", TRACK[net], top_y - 0.1)
-    box("m2", TRACK["vdd"] - 0.1, pull_b.strip(1) - 0.15, TRACK["vdd"] + 0.1, top_y)
-    label("vdd", "m2", TRACK["vdd"], top_y - 0.1)
+    column()
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT, options)
-    print("layout: wrote", OUTPUT)
+    box_um = top.dbbox()
+    print("layout: wrote %s, %.2f by %.2f um" % (OUTPUT, box_um.width(), box_um.height()))
