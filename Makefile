@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all generated check-generated sim bench measure-tests signoff test clean
+.PHONY: all generated check-generated sim bench measure-tests layout layout-png signoff test clean
 
 all: generated
 
@@ -29,13 +29,22 @@ bench:
 measure-tests:
 	$(PYTHON) -m pytest -q tests
 
+# draw the column periphery from the kit's device cells and check two kit rules on it
+layout:
+	$(PYTHON) layout/rf_column_periphery.py
+	$(PYTHON) layout/rule_check.py build/gds/rf_column_periphery.gds
+
+# the column periphery layout as a picture for the docs
+layout-png: layout
+	$(PYTHON) doc/column_png.py build/gds/rf_column_periphery.gds doc/rf_column_periphery.png
+
 signoff:
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-test: check-generated measure-tests signoff
+test: check-generated measure-tests layout signoff
 
 clean:
 	rm -rf build .pytest_cache

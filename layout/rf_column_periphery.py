@@ -9,8 +9,8 @@ KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
-CELL = os.environ.get("RF_CELL", "rf_column_periphery")
-OUTPUT = os.environ.get("RF_GDS", "build/gds/rf_column_periphery.gds")
+CELL = "rf_column_periphery"
+OUTPUT = "build/gds/rf_column_periphery.gds"
 
 WIDTH = 3.0
 TRACK = {"bla": 0.25, "bla_n": 0.75, "vss": 1.25, "blb": 1.75, "blb_n": 2.25, "vdd": 2.75}
@@ -720,32 +720,7 @@ def column():
     top.transform(db.DTrans(0, -bottom))
 
 
-if __name__ == "__main__" and CELL == "wd_test":
-    t = write_driver(40.0)
-    supply_lines(t.bottom, 40.0, ["vss", "vdd_wd"])
-    label("vss", "m5", SUPPLY["vss"], 39.0)
-    label("vdd", "m5", SUPPLY["vdd_wd"], 39.0)
-    box("m2", 0.15, t.spans["bl"][1], 0.35, 40.5)
-    box("m2", 0.65, t.spans["bl_n"][1], 0.85, 40.5)
-    for net in ("bl", "bl_n"):
-        box("m4", BYPASS_X[net] - 0.1, t.bottom, BYPASS_X[net] + 0.1, t.spans[net][0] + 0.2)
-        label(net, "m4", BYPASS_X[net], t.bottom + 0.1)
-    label("din", "m2", t["din"], sum(t.spans["din"]) / 2)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    layout.write(OUTPUT, options)
-elif __name__ == "__main__" and CELL == "sa_test":
-    t = sense_amp(40.0, "sae")
-    supply_lines(t.bottom, 40.0, ["vss", "vdd_sa"])
-    label("vss", "m5", SUPPLY["vss"], 39.0)
-    label("vdd", "m5", SUPPLY["vdd_sa"], 39.0)
-    label("bl", "m2", t["bl"], 39.9)
-    label("bl_n", "m2", t["bl_n"], 39.9)
-    label("dout", "m2", t["dout"], sum(t.spans["dout"]) / 2)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    layout.write(OUTPUT, options)
-elif __name__ == "__main__":
+if __name__ == "__main__":
     column()
     options = db.SaveLayoutOptions()
     options.write_context_info = False
