@@ -1,6 +1,8 @@
 # Column periphery layout
 
+import math
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -9,83 +11,118 @@ KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELL = "rf_column_periphery"
-OUTPUT = "build/gds/rf_column_periphery.gds"
+OUTPUT = os.path.join(ROOT, "build/gds/rf_column_periphery.gds")
 
 WIDTH = 3.0
+CENTRE = WIDTH / 2
 TRACK = {"bla": 0.25, "bla_n": 0.75, "vss": 1.25, "blb": 1.75, "blb_n": 2.25, "vdd": 2.75}
-SUPPLY = {"vdd_wd": 0.25, "vdd_sa": 0.75, "vss": 1.25, "vdd": 2.75}
+SUPPLY = {"vss": 1.25, "vdd_sa": 1.75, "vdd_wd": 2.25, "vdd": 2.75}
+PASS = {"bla": 0.27, "bla_n": 0.68}
+GRID = [0.27 + 0.41 * k for k in range(7)]
 CHANNEL = 0.52
+TRANSITION = 0.72
+PAIR_GAP = 0.21
 
 LAYER = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "nwell": (31, 0),
     "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
     "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
 }
+SPACE = {"poly": 0.18, "m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21, "m5": 0.21}
 
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell(CELL)
+drawn = {name: [] for name in SPACE}
+placed = []
+
+
+# Read device sizes from the schematic
+def read_schematic(name):
+    devices = {}
+    with open(os.path.join(ROOT, "cells", name + ".spice")) as deck:
+        for line in deck:
+            words = line.split()
+            if not words or not words[0].lower().startswith("x") or "sg13_lv" not in line:
+                continue
+            values = dict(re.findall(r"(\w+)=([\w.]+)", line))
+            devices[words[0].lower()] = {
+                "nets": words[1:5], "kind": "pmos" if "pmos" in words[5] else "nmos",
+                "w": to_um(values["w"]), "l": to_um(values["l"]), "ng": int(values.get("ng", 1)),
+            }
+    return devices
+
+
+def to_um(text):
+    scale = {"u": 1.0, "n": 1e-3}
+    if text[-1] in scale:
+        return round(float(text[:-1]) * scale[text[-1]], 4)
+    return round(float(text) * 1e6, 4)
+
+
+SCHEMATIC = {name: read_schematic(name) for name in ("rf_precharge", "rf_sense_amp", "rf_write_driver")}
 
 
 def snap(value):
     return round(value / 0.005) * 0.005
 
 
-def box(name, x0, y0, x1, y1):
+def box(name, x0, y0, x1, y1, net=None):
     x0, y0, x1, y1 = snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))
     top.shapes(layout.layer(*LAYER[name])).insert(db.DBox(x0, y0, x1, y1))
-
-
-def wire(name, x0, y0, x1, y1, width=0.2):
-    """Straight wire of a given width between two points on one line."""
-    half = width / 2
-    if y0 == y1:
-        box(name, min(x0, x1) - half * 0, y0 - half, max(x0, x1), y0 + half)
-    else:
-        box(name, x0 - half, min(y0, y1), x0 + half, max(y0, y1))
+    if name in drawn and net is not None:
+        drawn[name].append((net, (x0, y0, x1, y1)))
 
 
 def label(net, metal, x, y):
-    number = int(LAYER[metal][0])
-    top.shapes(layout.layer(number, 25)).insert(db.DText(net, x, y))
+    top.shapes(layout.layer(LAYER[metal][0], 25)).insert(db.DText(net, x, y))
 
 
-def patch(name, x, y, along, cut=0.19, side=0.01, cap=0.05):
+def patch(name, x, y, along, net, cut=0.19, side=0.01, cap=0.05):
     half_x = cut / 2 + (cap if along == "h" else side)
     half_y = cut / 2 + (side if along == "h" else cap)
-    box(name, x - half_x, y - half_y, x + half_x, y + half_y)
+    box(name, x - half_x, y - half_y, x + half_x, y + half_y, net)
 
 
-def via(level, x, y, below="h", above="v"):
-    """Via between metal level and the one above, with a patch on each."""
+def via(level, x, y, net, below="h", above="v"):
     box("via%d" % level, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     if below:
-        patch("m%d" % level, x, y, below, side=0.01 if level == 1 else 0.005)
+        patch("m%d" % level, x, y, below, net, side=0.01 if level == 1 else 0.005)
     if above:
-        patch("m%d" % (level + 1), x, y, above, side=0.005)
+        patch("m%d" % (level + 1), x, y, above, net, side=0.005)
 
 
-def pad(level, x, y, size=0.38):
-    """Square metal pad, large enough for the smallest-area rule."""
-    box("m%d" % level, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+def pad(level, x, y, net, size=0.38):
+    box("m%d" % level, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
 
 
-def stack_via(x, y, low, high):
-    """Vias from metal low up to metal high at one point, with pads between."""
-    for level in range(low, high):
-        via(level, x, y, below=None, above=None)
-    for level in range(low + 1, high):
-        pad(level, x, y)
+def poly_contact(x, y, net):
+    box("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15, net)
+    box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    box("m1", x - 0.13, y - 0.08, x + 0.13, y + 0.08, net)
+
+
+def track(x, y0, y1, net, metal="m2"):
+    box(metal, x - 0.1, min(y0, y1) - 0.145, x + 0.1, max(y0, y1) + 0.145, net)
+
+
+def m1_run(x0, x1, y, net, least=0.45):
+    """Metal1 along a channel between two points, long enough for the smallest-area rule."""
+    left, right = min(x0, x1), max(x0, x1)
+    if right - left < least:
+        middle = (left + right) / 2
+        left, right = middle - least / 2, middle + least / 2
+    box("m1", left, y - 0.105, right, y + 0.105, net)
 
 
 class Device:
-    """A kit MOS cell turned so that its gates run along x and its fingers stack along y."""
+    """A kit MOS cell turned so that its gates run along x and its fingers stack upwards."""
 
-    def __init__(self, kind, w, l, x, y, ng):
-        params = {"w": "%gu" % w, "l": "%gu" % l, "ng": ng}
+    def __init__(self, kind, finger, l, ng, x, y):
+        params = {"w": "%gu" % round(finger * ng, 4), "l": "%gu" % l, "ng": ng}
         cell = layout.create_cell(kind, "SG13_dev", params)
-        # transpose: the cell's x (across fingers) becomes y, its y (width) becomes x
         trans = db.DCplxTrans(1, 90, True, x, y)
         top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
@@ -96,635 +133,755 @@ class Device:
         for shape in boxes("activ"):
             activ += shape
         self.x0, self.x1, self.y0, self.y1 = activ.left, activ.right, activ.bottom, activ.top
-        self.strips = sorted({round(s.center().y, 3) for s in boxes("m1")})
-        poly = sorted({(round(s.bottom, 3), round(s.top, 3), round(s.left, 3), round(s.right, 3))
-                       for s in boxes("poly")})
-        self.gates = [(lo, hi) for lo, hi, _, _ in poly]
-        self.poly_x0 = poly[0][2]
-        self.poly_x1 = poly[0][3]
+        unique = {round(b.center().y, 3): b for b in boxes("m1")}
+        self.strip_boxes = [unique[y] for y in sorted(unique)]
+        self.strips = sorted(unique)
+        poly = list({round(b.bottom, 3): b for b in boxes("poly")}.values())
+        poly.sort(key=lambda b: b.bottom)
+        self.gates = [(round(b.bottom, 3), round(b.top, 3)) for b in poly]
+        self.poly_x0 = min(b.left for b in poly)
+        self.poly_x1 = max(b.right for b in poly)
         self.kind = kind
+        assert len(self.strips) == ng + 1 and len(self.gates) == ng, (kind, finger, l, ng)
 
     def strip(self, k):
         return self.strips[k]
 
 
-def mos(kind, w, l, x, y, ng=1):
-    return Device(kind, w, l, x, y, ng)
-
-
-def size(kind, w, l, ng):
-    """Active width and height of a turned kit MOS cell."""
-    cell = layout.create_cell(kind, "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l, "ng": ng})
+def footprint(kind, finger, l, ng):
+    cell = layout.create_cell(kind, "SG13_dev", {"w": "%gu" % round(finger * ng, 4), "l": "%gu" % l, "ng": ng})
     activ = db.DBox()
     for shape in cell.shapes(layout.layer(*LAYER["activ"])).each():
         activ += shape.dbox
+    layout.delete_cell(cell.cell_index())
     return activ.height(), activ.width()
 
 
-def hang(kind, w, l, y_top, ng=1, centre=WIDTH / 2):
-    """Device whose active area ends at y_top, centred on x = centre."""
-    width, height = size(kind, w, l, ng)
-    return Device(kind, w, l, centre - width / 2, y_top - height, ng)
+class Row:
+    """One kit MOS cell across the column: strip nets and finger devices from the bottom up."""
+
+    def __init__(self, block, fingers, strips, y_top, centre=CENTRE):
+        devices = SCHEMATIC[block.schematic]
+        named = [devices[f] for f in fingers if f != "dummy"]
+        kind = named[0]["kind"]
+        finger, l = named[0]["w"], named[0]["l"]
+        for device in named:
+            assert (device["kind"], device["w"], device["l"], device["ng"]) == (kind, finger, l, 1), \
+                "%s: fingers of one row must share kind, w and l" % fingers
+        assert finger <= 2.4, "%s is too wide for the column" % fingers
+        ng = len(fingers)
+        width, height = footprint(kind, finger, l, ng)
+        self.device = Device(kind, finger, l, ng, centre - width / 2, y_top - height)
+        self.block, self.nets, self.gate_nets = block, strips, []
+        self.gap_above = self.gap_below = CHANNEL
+        self.exits = {}
+        d = self.device
+        for k, name in enumerate(fingers):
+            pair = {strips[k], strips[k + 1]}
+            if name == "dummy":
+                assert len(pair) == 1, "dummy finger %d of %s joins two nets" % (k, fingers)
+                gate = strips[k]
+            else:
+                drain, gate, source = [block.local(n) for n in devices[name]["nets"][:3]]
+                assert pair == {drain, source}, "%s sits between %s" % (name, pair)
+                placed.append((block.prefix + name, kind, block.local(drain), gate, block.local(source), finger, l))
+            self.gate_nets.append(gate)
+            drawn["poly"].append((block.net(gate), (d.poly_x0, d.gates[k][0], d.poly_x1, d.gates[k][1])))
+        for k, shape in enumerate(d.strip_boxes):
+            drawn["m1"].append((block.net(strips[k]), (shape.left, shape.bottom, shape.right, shape.top)))
+
+    def __getattr__(self, name):
+        return getattr(self.device, name)
+
+    def gate(self, k, side, direction, far=False, join=(), lane=0, shift=0.0):
+        """Bring gate k (and the listed gates beside it) out on poly to a contact in the channel."""
+        d, net = self.device, self.block.net(self.gate_nets[k])
+        offset = 0.38 if far else 0.07
+        if side == "r":
+            bar0 = d.x1 + offset
+            ends = (d.poly_x1, bar0 + 0.13)
+        else:
+            bar0 = d.x0 - offset - 0.13
+            ends = (bar0, d.poly_x0)
+        x = bar0 + 0.065 + (shift if side == "l" else -shift)
+        gap = self.gap_above if direction == "up" else self.gap_below
+        depth = gap / 2 if gap < 1.0 else (0.26 if lane == 0 else gap - 0.26)
+        y = d.y1 + depth if direction == "up" else d.y0 - depth
+        gates = [k, *join]
+        low = min([d.gates[g][0] for g in gates] + [y])
+        high = max([d.gates[g][1] for g in gates] + [y])
+        box("poly", bar0, low, bar0 + 0.13, high, net)
+        for g in gates:
+            box("poly", ends[0], d.gates[g][0], ends[1], d.gates[g][1], net)
+        poly_contact(x, y, net)
+        return x, y
+
+    def to(self, k, side, direction, far=False, join=(), lane=0, shift=0.0):
+        """Gate k out to its net's track."""
+        contact = self.gate(k, side, direction, far, join, lane, shift)
+        self.block.route(contact, self.gate_nets[k])
+        return contact
+
+    def tie(self, k, side, direction, lane=0):
+        """Dummy gate k to the outer strip beside it."""
+        x, y = self.gate(k, side, direction, lane=lane)
+        strip = 0 if direction == "down" else len(self.nets) - 1
+        net = self.block.net(self.nets[strip])
+        y_strip = self.strip(strip)
+        edge = x + 0.13 if side == "r" else x - 0.13
+        box("m1", min(edge, self.x0), y_strip - 0.08, max(edge, self.x1), y_strip + 0.08, net)
+        box("m1", x - 0.13, min(y, y_strip) - 0.08, x + 0.13, max(y, y_strip) + 0.08, net)
+        return x, y
+
+    def wire(self, k, x=None):
+        """Strip k to its net's track, or out to x."""
+        net = self.nets[k]
+        x_track = self.block.x(net) if x is None else x
+        y = self.strip(k)
+        left, right = min(x_track - 0.145, self.x0), max(x_track + 0.145, self.x1)
+        if right - left < 0.6:
+            left, right = (left, left + 0.6) if left < CENTRE else (right - 0.6, right)
+        box("m1", left, y - 0.08, right, y + 0.08, self.block.net(net))
+        if x is None:
+            via(1, x_track, y, self.block.net(net), below="h", above="v")
+            self.block.touch(net, y, x_track)
+
+    def pad_strip(self, k):
+        """Metal1 on an inner strip that carries no via, for the smallest-area rule."""
+        y = self.strip(k)
+        half = max(0.32, (self.x1 - self.x0) / 2 + 0.07)
+        middle = (self.x0 + self.x1) / 2
+        box("m1", middle - half, y - 0.08, middle + half, y + 0.08, self.block.net(self.nets[k]))
 
 
-def gate_exit(device, gates, side, direction, far=False, contact=True, gap=None):
-    """Bring the listed gates out beside the device to a contact in the channel above or below.
+class Block:
+    """Rows of one sub-circuit with their vertical Metal2 tracks."""
 
-    Returns the contact centre."""
-    if far:
-        offset = 0.38
-    else:
-        offset = 0.07
-    if side == "r":
-        bar0 = device.x1 + offset
-        ends = (device.poly_x1, bar0 + 0.13)
-    else:
-        bar0 = device.x0 - offset - 0.13
-        ends = (bar0, device.poly_x0)
-    bar1 = bar0 + 0.13
-    x = (bar0 + bar1) / 2
-    gap = CHANNEL if gap is None else gap
-    if direction == "up":
-        y = device.y1 + gap / 2
-    else:
-        y = device.y0 - gap / 2
-    low = min([device.gates[k][0] for k in gates] + [y])
-    high = max([device.gates[k][1] for k in gates] + [y])
-    box("poly", bar0, low, bar1, high)
-    for k in gates:
-        box("poly", ends[0], device.gates[k][0], ends[1], device.gates[k][1])
-    if contact:
-        poly_contact(x, y)
-    return x, y
-
-
-def gates_out(device, near, far, side, direction, gap=None):
-    """Gates at the end of the device on a near bar, inner ones on a far bar, joined at one contact."""
-    points = []
-    if near:
-        points.append(gate_exit(device, near, side, direction, contact=False, gap=gap))
-    if far:
-        points.append(gate_exit(device, far, side, direction, far=True, contact=False, gap=gap))
-    xs = [x for x, _ in points]
-    y = points[0][1]
-    box("poly", min(xs) - 0.15, y - 0.15, max(xs) + 0.065, y + 0.15)
-    x = points[-1][0]
-    poly_contact(x, y)
-    return x, y
-
-
-def poly_contact(x, y):
-    box("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    box("m1", x - 0.13, y - 0.08, x + 0.13, y + 0.08)
-
-
-def strip_via(device, k, x, along="h"):
-    """Via1 from strip k to Metal2 at x, with Metal1 reaching x if it lies beyond the strip."""
-    y = device.strip(k)
-    left, right = min(x - 0.145, device.x0), max(x + 0.145, device.x1)
-    if right - left < 0.6:
-        left, right = (left, left + 0.6) if left < WIDTH / 2 else (right - 0.6, right)
-    box("m1", left, y - 0.08, right, y + 0.08)
-    via(1, x, y, below=along, above="v")
-
-
-def pad_strip(device, k):
-    """Metal1 beside an unrouted inner strip of a narrow stack, for the smallest-area rule."""
-    y = device.strip(k)
-    box("m1", device.x0 - 0.15, y - 0.08, device.x1 + 0.15, y + 0.08)
-
-
-def strip_join(device, k, x):
-    """Metal1 from strip k out to x."""
-    y = device.strip(k)
-    box("m1", min(x, device.x0), y - 0.08, max(x, device.x1), y + 0.08)
-
-
-def channel_m1(x0, x1, y):
-    """Metal1 along a channel, long enough for the smallest-area rule."""
-    left, right = min(x0, x1) - 0.145, max(x0, x1) + 0.145
-    if right - left < 0.45:
-        middle = (left + right) / 2
-        left, right = middle - 0.225, middle + 0.225
-    box("m1", left, y - 0.105, right, y + 0.105)
-
-
-# Bitline precharge and equalizer of one port
-def precharge(y, port, side):
-    bl, bl_n = TRACK["bl" + port], TRACK["bl" + port + "_n"]
-    pull = mos("pmos", 2.0, 0.13, max(bl - 0.1, 0.31), y, ng=2)
-    equal = mos("pmos", 0.5, 0.13, max(bl - 0.05, 0.31), pull.y1 + CHANNEL)
-
-    # gates
-    x, y_gate = gate_exit(pull, [0, 1], side, "up")
-    x_equal, _ = gate_exit(equal, [0], side, "down", contact=False)
-    box("poly", min(x, x_equal) - 0.065, y_gate - 0.065, max(x, x_equal) + 0.065, y_gate + 0.065)
-    channel_m1(x, TRACK["vss"], y_gate)
-    via(1, TRACK["vss"], y_gate, below="h", above=None)
-    via(2, TRACK["vss"], y_gate, below=None, above="h")
-    pad(2, TRACK["vss"], y_gate)
-    control("pre_%s_n" % port, y_gate)
-
-    # bitlines and supply
-    strip_via(pull, 0, bl)
-    strip_via(pull, 2, bl_n)
-    strip_via(equal, 0, bl)
-    strip_via(equal, 1, bl_n)
-    strip_via(pull, 1, TRACK["vdd"])
-    return pull, equal
-
-
-# Sense amplifier tracks on Metal2
-SA_X = {"vss3": 0.25, "bl": 0.25, "bl_n": 0.75, "sae_d": 0.66, "dout": 0.66, "sae_n": 1.07, "done": 1.07, "tail": 1.5, "en": 1.5,
-        "sae": 1.93, "sl_n": 2.34, "en_n": 2.34, "sl": 2.75, "keep_n": 2.75,
-        "vss1": 0.25, "vdd1": 0.25, "vss2": 0.25, "vdd2": 0.25, "vss3": 0.25}
-TRANSITION = 0.72
-DOUBLE = 1.0
-PAIR_CENTRE = 1.4
-PAIR_GAP = 0.21
-
-
-class Tracks:
-    """Vertical Metal2 wires of one block, each drawn over the span of its vias."""
-
-    def __init__(self, places):
+    def __init__(self, schematic, prefix, ports, places):
+        self.schematic, self.prefix, self.ports = schematic, prefix, ports
         self.places = places
         self.spans = {}
+        self.rows = []
 
-    def __getitem__(self, net):
+    def local(self, net):
+        return net.lower()
+
+    def net(self, net):
+        """Column net of a local net."""
+        if net in self.ports:
+            return self.ports[net]
+        return self.prefix + net
+
+    def x(self, net):
         return self.places[net]
 
-    def touch(self, net, y):
-        low, high = self.spans.get(net, (y, y))
-        self.spans[net] = (min(low, y), max(high, y))
+    def touch(self, net, y, x=None):
+        key = (net, self.x(net) if x is None else x)
+        low, high = self.spans.get(key, (y, y))
+        self.spans[key] = (min(low, y), max(high, y))
 
-    def strip(self, device, k, net, along="h"):
-        strip_via(device, k, self.places[net], along)
-        self.touch(net, device.strip(k))
+    def route(self, contact, net, x=None):
+        """Metal1 from a gate contact along its channel to a via up to the track."""
+        x_contact, y = contact
+        x_track = self.x(net) if x is None else x
+        left, right = min(x_contact - 0.13, x_track - 0.145), max(x_contact + 0.13, x_track + 0.145)
+        m1_run(left, right, y, self.net(net))
+        via(1, x_track, y, self.net(net), below="h", above="v")
+        self.touch(net, y, x_track)
 
-    def gate(self, contact, net, along="h"):
-        to_track(contact, self.places[net], along)
-        self.touch(net, contact[1])
+    def row(self, fingers, strips, y_top, centre=CENTRE, gap=CHANNEL):
+        result = Row(self, fingers, strips, y_top, centre)
+        result.gap_above = gap
+        if self.rows:
+            self.rows[-1].gap_below = gap
+        self.rows.append(result)
+        return result
 
-    def draw(self):
-        for net, (low, high) in self.spans.items():
-            track(self.places[net], low, high)
+    def below(self, fingers, strips, gap=CHANNEL, centre=CENTRE):
+        """Next row under the last one."""
+        return self.row(fingers, strips, self.rows[-1].y0 - gap, centre, gap)
 
-
-def tie_to_strip(device, k, contact):
-    """Join a gate contact beside the device to strip k of the same device."""
-    x, y = contact
-    strip_join(device, k, x + 0.13 if x > device.x1 else x - 0.13)
-    y_strip = device.strip(k)
-    box("m1", x - 0.13, min(y, y_strip) - 0.08, x + 0.13, max(y, y_strip) + 0.08)
-
-
-def to_track(contact, x_track, along="h"):
-    """Metal1 from a gate contact along its channel to a via up to the track at x_track."""
-    x, y = contact
-    reach = 0.145 if along == "h" else 0.105
-    left, right = min(x - 0.13, x_track - reach), max(x + 0.13, x_track + reach)
-    if right - left < 0.45:
-        middle = (left + right) / 2
-        left, right = middle - 0.225, middle + 0.225
-    box("m1", left, y - 0.105, right, y + 0.105)
-    via(1, x_track, y, below=along, above="v")
+    def draw(self, skip=()):
+        for (net, x), (low, high) in self.spans.items():
+            if net not in skip:
+                track(x, low, high, self.net(net))
 
 
-def track(x, y0, y1):
-    box("m2", x - 0.1, min(y0, y1) - 0.145, x + 0.1, max(y0, y1) + 0.145)
-
-
-# Current-latch sense amplifier, built from the top down
-def sense_amp(y_top, sae):
-    t = Tracks(SA_X)
-    rails = []
-
-    # latch NMOS of the sl_n side, dummy at the top end
-    latch_n_b = hang("nmos", 2.0, 0.2, y_top - CHANNEL, ng=2)
-    tie_to_strip(latch_n_b, 2, gate_exit(latch_n_b, [1], "r", "up"))
-    for k in (1, 2):
-        t.strip(latch_n_b, k, "sl_n")
-    t.gate(gate_exit(latch_n_b, [0], "r", "down", far=True), "sl")
-
-    # input pair with its dummies, sl_n side on top
-    input_b = hang("nmos", 1.2, 0.5, latch_n_b.y0 - CHANNEL, ng=2, centre=PAIR_CENTRE)
-    dummy = gate_exit(input_b, [1], "r", "up")
-    tie_to_strip(input_b, 2, dummy)
-    tie_to_strip(input_b, 1, dummy)
-    box("m1", dummy[0] - 0.13, input_b.strip(1), dummy[0] + 0.13, latch_n_b.strip(0))
-    t.gate(gate_exit(input_b, [0], "l", "up", far=True), "bl_n")
-    t.touch("bl_n", y_top - 1.1)
-    input_a = hang("nmos", 1.2, 0.5, input_b.y0 - PAIR_GAP, ng=2, centre=PAIR_CENTRE)
-    box("m1", input_a.x0, input_a.strip(2) - 0.08, input_a.x1, input_b.strip(0) + 0.08)
-    middle = (input_a.strip(2) + input_b.strip(0)) / 2
-    via(1, t["tail"], middle, below=None, above="v")
-    t.touch("tail", middle)
-    t.gate(gate_exit(input_a, [1], "l", "down", far=True), "bl")
-    t.touch("bl", y_top - 0.6)
-
-    # latch NMOS of the sl side, dummy at the bottom end
-    latch_n_a = hang("nmos", 2.0, 0.2, input_a.y0 - CHANNEL, ng=2)
-    dummy = gate_exit(input_a, [0], "r", "down")
-    tie_to_strip(input_a, 0, dummy)
-    tie_to_strip(input_a, 1, dummy)
-    box("m1", dummy[0] - 0.13, latch_n_a.strip(2), dummy[0] + 0.13, input_a.strip(1))
-    t.gate(gate_exit(latch_n_a, [1], "r", "up", far=True), "sl_n")
-    tie_to_strip(latch_n_a, 0, gate_exit(latch_n_a, [0], "r", "down"))
-    for k in (0, 1):
-        t.strip(latch_n_a, k, "sl")
-
-    # tail switch
-    tail = hang("nmos", 1.0, 0.13, latch_n_a.y0 - CHANNEL)
-    t.strip(tail, 1, "tail")
-    t.gate(gate_exit(tail, [0], "l", "up"), "sae_d")
-
-    # sense-enable buffer NMOS
-    buffer_n = hang("nmos", 0.6, 0.13, tail.y0 - CHANNEL, ng=2)
-    t.gate(gate_exit(buffer_n, [1], "r", "up"), "sae_n")
-    t.gate(gate_exit(buffer_n, [0], "l", "down"), "sae")
-    t.strip(buffer_n, 0, "sae_n")
-    t.strip(buffer_n, 2, "sae_d")
-    t.strip(buffer_n, 1, "vss1")
-    t.strip(tail, 0, "vss1")
-
-    # taps between the latch NMOS and the PMOS below
-    vss_rail, vdd_rail, p_top = tap_pair(buffer_n.y0 - CHANNEL - 0.2)
-    rails += [("vss", vss_rail), ("vdd_sa", vdd_rail)]
-    t.touch("vss1", vss_rail)
-    via(1, t["vss1"], vss_rail, below=None, above="v")
-    via(1, t["vdd1"], vdd_rail, below=None, above="v")
-    t.touch("vdd1", vdd_rail)
-
-    # sense-enable buffer PMOS
-    buffer_p2 = hang("pmos", 0.8, 0.13, p_top - CHANNEL)
-    t.gate(gate_exit(buffer_p2, [0], "l", "up"), "sae_n")
-    t.strip(buffer_p2, 1, "sae_d")
-    t.strip(buffer_p2, 0, "vdd1")
-    buffer_p1 = hang("pmos", 0.6, 0.13, buffer_p2.y0 - CHANNEL)
-    t.gate(gate_exit(buffer_p1, [0], "r", "up"), "sae")
-    t.strip(buffer_p1, 1, "sae_n")
-    t.strip(buffer_p1, 0, "vdd1")
-
-    # latch PMOS pair with dummies
-    latch_p = hang("pmos", 2.4, 0.3, buffer_p1.y0 - CHANNEL, ng=4)
-    tie_to_strip(latch_p, 4, gate_exit(latch_p, [3], "l", "up"))
-    t.gate(gate_exit(latch_p, [2], "r", "up", far=True), "sl")
-    tie_to_strip(latch_p, 0, gate_exit(latch_p, [0], "l", "down"))
-    t.gate(gate_exit(latch_p, [1], "r", "down", far=True), "sl_n")
-    for k, net in enumerate(("sl", "sl", "vdd1", "sl_n", "sl_n")):
-        t.strip(latch_p, k, net)
-
-    # latch precharge
-    reset = hang("pmos", 0.6, 0.13, latch_p.y0 - CHANNEL, ng=2)
-    t.gate(gate_exit(reset, [0, 1], "l", "down"), "sae_d")
-    for k, net in enumerate(("sl", "vdd1", "sl_n")):
-        t.strip(reset, k, net)
-
-    # completion gate PMOS
-    done_p = hang("pmos", 0.3, 0.4, reset.y0 - CHANNEL, ng=2)
-    t.gate(gate_exit(done_p, [1], "r", "up"), "sl_n")
-    for k, net in enumerate(("done", "vdd1", "done")):
-        t.strip(done_p, k, net)
-    gate_exit(done_p, [0], "l", "down", contact=False, gap=TRANSITION)
-    well(p_top, buffer_p2.y1, done_p.y0)
-
-    # completion gate NMOS, both stacks in one row
-    done_n = hang("nmos", 1.2, 0.13, done_p.y0 - TRANSITION, ng=4)
-    t.gate(gates_out(done_n, [3], [1], "l", "up", gap=TRANSITION), "sl")
-    t.gate(gates_out(done_n, [0], [2], "r", "down"), "sl_n")
-    for k, net in enumerate(("vss2", "done", "vss2")):
-        t.strip(done_n, 2 * k, net)
-    pad_strip(done_n, 1)
-    pad_strip(done_n, 3)
-
-    # tristate NMOS stack and its dummy
-    tri_n = hang("nmos", 3.0, 0.13, done_n.y0 - DOUBLE, ng=3)
-    t.gate(gate_exit(tri_n, [2], "l", "up"), "en", along="v")
-    t.gate(gate_exit(tri_n, [1], "r", "up", far=True), "sae", along="v")
-    t.gate(gate_exit(tri_n, [0], "l", "down"), "sl")
-    t.strip(tri_n, 3, "dout")
-    t.strip(tri_n, 0, "vss2")
-    dummy_n = hang("nmos", 3.0, 0.13, tri_n.y0 - DOUBLE, ng=3)
-    t.gate(gate_exit(dummy_n, [1, 2], "l", "up"), "vss2")
-    t.gate(gate_exit(dummy_n, [0], "r", "down"), "sl_n")
-    t.strip(dummy_n, 0, "vss2")
-    t.strip(dummy_n, 3, "dout")
-
-    # taps between the stacks and the PMOS below
-    vss_rail, vdd_rail, p_top = tap_pair(dummy_n.y0 - CHANNEL - 0.2)
-    rails += [("vss", vss_rail), ("vdd_sa", vdd_rail)]
-    for net, y in (("vss2", vss_rail), ("vdd2", vdd_rail)):
-        via(1, t[net], y, below=None, above="v")
-        t.touch(net, y)
-
-    # tristate PMOS stack and its dummy
-    dummy_p = hang("pmos", 2.4, 0.13, p_top - CHANNEL, ng=2)
-    t.gate(gate_exit(dummy_p, [1], "r", "up"), "sl_n")
-    t.gate(gate_exit(dummy_p, [0], "l", "down"), "vdd2")
-    t.strip(dummy_p, 0, "dout")
-    t.strip(dummy_p, 2, "vdd2")
-    tri_p = hang("pmos", 2.4, 0.13, dummy_p.y0 - CHANNEL, ng=2)
-    t.gate(gate_exit(tri_p, [1], "r", "up"), "sl")
-    t.gate(gate_exit(tri_p, [0], "r", "down"), "en_n")
-    t.strip(tri_p, 0, "dout")
-    t.strip(tri_p, 2, "vdd2")
-
-    # enable NAND and inverter PMOS
-    enable_p = hang("pmos", 0.6, 0.13, tri_p.y0 - CHANNEL, ng=2)
-    t.gate(gate_exit(enable_p, [1], "l", "up"), "done")
-    sae_contact = gate_exit(enable_p, [0], "r", "down")
-    t.gate(sae_contact, "sae")
-    via(2, t["sae"], sae_contact[1], below="v", above=None)
-    control(sae, sae_contact[1])
-    for k, net in enumerate(("en_n", "vdd2", "en_n")):
-        t.strip(enable_p, k, net)
-    invert_p = hang("pmos", 0.6, 0.13, enable_p.y0 - CHANNEL)
-    t.gate(gate_exit(invert_p, [0], "r", "down"), "en_n")
-    t.strip(invert_p, 0, "vdd2")
-    t.strip(invert_p, 1, "en")
-
-    # bus keeper PMOS
-    keep_p1 = hang("pmos", 0.15, 0.13, invert_p.y0 - CHANNEL)
-    t.gate(gate_exit(keep_p1, [0], "l", "up"), "dout")
-    t.strip(keep_p1, 0, "vdd2")
-    t.strip(keep_p1, 1, "keep_n")
-    keep_p2 = hang("pmos", 0.15, 0.5, keep_p1.y0 - CHANNEL)
-    t.gate(gate_exit(keep_p2, [0], "r", "up"), "keep_n")
-    t.strip(keep_p2, 0, "vdd2")
-    t.strip(keep_p2, 1, "dout")
-    well(p_top, dummy_p.y1, keep_p2.y0)
-
-    # bus keeper NMOS
-    keep_n2 = hang("nmos", 0.15, 0.5, keep_p2.y0 - TRANSITION)
-    t.gate(gate_exit(keep_n2, [0], "r", "up", gap=TRANSITION), "keep_n")
-    t.strip(keep_n2, 0, "vss3")
-    t.strip(keep_n2, 1, "dout")
-    keep_n1 = hang("nmos", 0.15, 0.13, keep_n2.y0 - CHANNEL)
-    t.gate(gate_exit(keep_n1, [0], "l", "up"), "dout")
-    t.strip(keep_n1, 0, "vss3")
-    t.strip(keep_n1, 1, "keep_n")
-
-    # enable NAND and inverter NMOS in one stack
-    enable_n = hang("nmos", 0.9, 0.13, keep_n1.y0 - CHANNEL, ng=3)
-    t.gate(gate_exit(enable_n, [2], "r", "up"), "en_n")
-    t.gate(gate_exit(enable_n, [1], "r", "down", far=True), "sae")
-    t.gate(gate_exit(enable_n, [0], "l", "down"), "done")
-    for k, net in ((0, "en_n"), (2, "vss3"), (3, "en")):
-        t.strip(enable_n, k, net)
-    pad_strip(enable_n, 1)
-    rail = substrate_rail(enable_n.y0 - CHANNEL - 0.2)
-    via(1, t["vss3"], rail, below=None, above="v")
-    t.touch("vss3", rail)
-    rails.append(("vss", rail))
-
-    # rails up to the supply lines on Metal5
-    for net, y in rails:
-        supply_stack(0.25, y, SUPPLY[net])
-    t.bottom = rail - 0.15
-    t.draw()
-    return t
-
-
-def supply_stack(x, y, x_line):
-    """From a Metal2 supply wire at x up to the Metal5 supply line at x_line, jogging on Metal3."""
-    via(2, x, y, below="v", above=None)
-    left, right = min(x, x_line) - 0.145, max(x, x_line) + 0.145
-    if right - left < 0.6:
-        left, right = (left, left + 0.6) if left < WIDTH / 2 else (right - 0.6, right)
-    box("m3", left, y - 0.12, right, y + 0.12)
-    via(3, x_line, y, below=None, above=None)
-    pad(4, x_line, y)
-    via(4, x_line, y, below=None, above="v")
-
-
-def supply_lines(y0, y1, nets):
-    for net in nets:
-        box("m5", SUPPLY[net] - 0.14, y0, SUPPLY[net] + 0.14, y1)
-
-
-def tap_pair(y):
-    """Substrate rail centred on y and, below it, a well tie row; returns both rail centres and the space left."""
-    substrate_rail(y)
-    tap_top = y - 0.15 - 0.74
-    tap = layout.create_cell("ntap1", "SG13_dev", {"w": "2.5u", "l": "0.6u"})
-    top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(0.25, tap_top - 0.6)))
-    box("m1", 0.0, tap_top - 0.6, WIDTH, tap_top)
-    return y, tap_top - 0.3, tap_top - 0.6 - 0.04
-
-
-def well(tap_bottom, first_top, last_bottom):
-    """NWell and pSD over a PMOS region hanging below a well tie row."""
-    box("nwell", 0.0, last_bottom - 0.31, WIDTH, tap_bottom + 0.6 + 0.24)
-    box("psd", 0.0, last_bottom - 0.18, WIDTH, first_top + 0.18)
-
-
-# Write driver tracks on Metal2, and the Metal4 tracks that carry port A's bitlines past its latch
-WD_X = {"bl": 0.25, "bl_n": 0.75, "pd_vss": 2.75, "vss": 0.25, "vdd_wd": 0.25, "store_n": 0.66, "lat_open_n": 1.07,
-        "data_n": 1.5, "lat_open": 1.93, "data": 2.34, "din": 2.75, "we_en": 1.5}
-BYPASS_X = {"bl": 1.75, "bl_n": 2.25}
-
-
-def bypass(x_from, x_to, y):
-    """Metal2 at x_from to Metal4 at x_to, jogging on Metal3."""
-    via(2, x_from, y, below="v", above=None)
-    box("m3", min(x_from, x_to) - 0.145, y - 0.12, max(x_from, x_to) + 0.145, y + 0.12)
-    via(3, x_to, y, below=None, above="v")
-
-
-# Port A write driver with its data latch, built from the top down
-def write_driver(y_top):
-    t = Tracks(WD_X)
-    rails = []
-
-    # pull-down stacks, write enable shared in the channel between them
-    pull_bn = hang("nmos", 2.0, 0.13, y_top, ng=2)
-    t.gate(gate_exit(pull_bn, [1], "l", "up"), "data")
-    gate_exit(pull_bn, [0], "r", "down", contact=False)
-    t.strip(pull_bn, 0, "bl_n")
-    t.strip(pull_bn, 2, "pd_vss")
-    pull_b = hang("nmos", 2.0, 0.13, pull_bn.y0 - CHANNEL, ng=2)
-    enable = gate_exit(pull_b, [1], "r", "up")
-    to_track(enable, t["we_en"])
-    via(2, t["we_en"], enable[1], below="v", above=None)
-    box("m2", t["we_en"] - 0.1, enable[1] - 0.36, t["we_en"] + 0.1, enable[1] + 0.36)
-    control("we_en", enable[1])
-    t.strip(pull_b, 2, "bl")
-    t.strip(pull_b, 0, "pd_vss")
-    t.gate(gate_exit(pull_b, [0], "l", "down"), "data_n")
-    rails.append(("vss", t["pd_vss"], pull_bn.strip(2)))
-    box("m2", t["pd_vss"] - 0.1, pull_bn.strip(2) - 0.36, t["pd_vss"] + 0.1, pull_bn.strip(2) + 0.36)
-
-    # bitlines leave Metal2 for the latch
-    hop = pull_b.y0 - DOUBLE
-    for k, net in enumerate(("bl", "bl_n")):
-        t.touch(net, hop - 0.5 * k)
-        bypass(t[net], BYPASS_X[net], hop - 0.5 * k)
-
-    # data latch NMOS
-    forward_n = hang("nmos", 0.3, 0.13, hop - 0.5 - DOUBLE, ng=2)
-    t.gate(gate_exit(forward_n, [1], "l", "up"), "data")
-    t.gate(gate_exit(forward_n, [0], "l", "down"), "store_n")
-    for k, net in enumerate(("data", "vss", "data_n")):
-        t.strip(forward_n, k, net)
-    input_n = hang("nmos", 0.3, 0.13, forward_n.y0 - DOUBLE, ng=2)
-    t.gate(gate_exit(input_n, [1], "r", "up"), "lat_open")
-    t.gate(gate_exit(input_n, [0], "r", "down"), "din")
-    t.strip(input_n, 0, "vss")
-    t.strip(input_n, 2, "store_n")
-    pad_strip(input_n, 1)
-    hold_n = hang("nmos", 0.3, 0.13, input_n.y0 - DOUBLE, ng=2)
-    t.gate(gate_exit(hold_n, [1], "r", "up"), "data")
-    t.gate(gate_exit(hold_n, [0], "l", "down"), "lat_open_n")
-    t.strip(hold_n, 0, "store_n")
-    t.strip(hold_n, 2, "vss")
-    pad_strip(hold_n, 1)
-    clock_n = hang("nmos", 0.15, 0.13, hold_n.y0 - DOUBLE)
-    latch_clock = gate_exit(clock_n, [0], "r", "up")
-    t.gate(latch_clock, "lat_open")
-    via(2, t["lat_open"], latch_clock[1], below="v", above=None)
-    control("lat_open", latch_clock[1])
-    t.strip(clock_n, 0, "vss")
-    t.strip(clock_n, 1, "lat_open_n")
-
-    # taps between the latch NMOS and PMOS
-    vss_rail, vdd_rail, p_top = tap_pair(clock_n.y0 - CHANNEL - 0.2)
-    for net, y in (("vss", vss_rail), ("vdd_wd", vdd_rail)):
-        via(1, t[net], y, below=None, above="v")
-        t.touch(net, y)
-        rails.append((net, t[net], y))
-
-    # data latch PMOS
-    clock_p = hang("pmos", 0.15, 0.13, p_top - CHANNEL)
-    t.gate(gate_exit(clock_p, [0], "r", "down"), "lat_open")
-    t.strip(clock_p, 0, "lat_open_n")
-    t.strip(clock_p, 1, "vdd_wd")
-    input_p = hang("pmos", 0.3, 0.13, clock_p.y0 - DOUBLE, ng=2)
-    t.gate(gate_exit(input_p, [0], "r", "down"), "din")
-    t.gate(gate_exit(input_p, [1], "l", "up"), "lat_open_n")
-    t.strip(input_p, 0, "vdd_wd")
-    t.strip(input_p, 2, "store_n")
-    pad_strip(input_p, 1)
-    hold_p = hang("pmos", 0.3, 0.13, input_p.y0 - DOUBLE, ng=2)
-    t.gate(gate_exit(hold_p, [0], "r", "down"), "lat_open")
-    t.gate(gate_exit(hold_p, [1], "r", "up"), "data")
-    t.strip(hold_p, 0, "store_n")
-    t.strip(hold_p, 2, "vdd_wd")
-    pad_strip(hold_p, 1)
-    forward_p = hang("pmos", 0.3, 0.13, hold_p.y0 - DOUBLE, ng=2)
-    t.gate(gate_exit(forward_p, [0], "l", "down"), "store_n")
-    t.gate(gate_exit(forward_p, [1], "r", "up"), "data")
-    for k, net in enumerate(("data", "vdd_wd", "data_n")):
-        t.strip(forward_p, k, net)
-    well(p_top, clock_p.y1, forward_p.y0)
-
-    # supplies up to Metal5
-    for net, x, y in rails:
-        supply_stack(x, y, SUPPLY[net])
-    t.draw()
-    t.bottom = forward_p.y0 - 0.31
-    return t
-
-
-def substrate_rail(y):
-    """Substrate tie across the column with its Metal1 rail centred on y."""
+# Taps, wells and supplies
+def substrate_rail(y, net="vss"):
     tap = layout.create_cell("ptap1", "SG13_dev", {"w": "2.6u", "l": "0.3u"})
     top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(0.2, y - 0.15)))
-    box("m1", 0.0, y - 0.15, WIDTH, y + 0.15)
+    box("m1", 0.0, y - 0.15, WIDTH, y + 0.15, net)
     return y
 
 
+def well_rail(y_top, net):
+    """Well tie row whose Metal1 spans y_top - 0.6 to y_top; returns its centre."""
+    tap = layout.create_cell("ntap1", "SG13_dev", {"w": "2.5u", "l": "0.6u"})
+    top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(0.25, y_top - 0.6)))
+    box("m1", 0.0, y_top - 0.6, WIDTH, y_top, net)
+    return y_top - 0.3
+
+
+def tap_pair(y_last, vdd):
+    """Substrate rail under an NMOS row ending at y_last, and a well tie below it.
+
+    Returns both rail centres and the top of the PMOS rows that follow."""
+    vss_rail = substrate_rail(y_last - CHANNEL - 0.2)
+    vdd_rail = well_rail(vss_rail - 0.15 - 0.74, vdd)
+    return vss_rail, vdd_rail, vdd_rail - 0.3 - 0.04
+
+
+def well(p_top, first_top, last_bottom):
+    """NWell and pSD over PMOS rows hanging below a well tie row."""
+    box("nwell", 0.0, last_bottom - 0.31, WIDTH, p_top + 0.6 + 0.24)
+    box("psd", 0.0, last_bottom - 0.18, WIDTH, first_top + 0.18)
+
+
+def supply_stack(x, y, net, x_line=None):
+    """From a Metal2 supply track at x up to the Metal5 supply line, jogging on Metal3."""
+    x_line = SUPPLY[net] if x_line is None else x_line
+    via(2, x, y, net, below="v", above=None)
+    left, right = min(x, x_line) - 0.145, max(x, x_line) + 0.145
+    if right - left < 0.6:
+        left, right = (left, left + 0.6) if left < CENTRE else (right - 0.6, right)
+    box("m3", left, y - 0.12, right, y + 0.12, net)
+    via(3, x_line, y, net, below=None, above=None)
+    pad(4, x_line, y, net)
+    via(4, x_line, y, net, below=None, above="v")
+
+
+def rail_to_track(x, y, net):
+    via(1, x, y, net, below=None, above="v")
+
+
 def control(net, y):
-    """Control line crossing the column on Metal3."""
-    box("m3", 0.0, y - 0.12, WIDTH, y + 0.12)
+    """Control line across the column on Metal3."""
+    box("m3", 0.0, y - 0.12, WIDTH, y + 0.12, net)
     label(net, "m3", 0.1, y)
 
 
-def nwell(y0, y1):
-    box("nwell", 0.0, y0, WIDTH, y1)
+def lift(x, y, net):
+    """Metal2 track up to a Metal3 control line."""
+    via(2, x, y, net, below="v", above=None)
 
 
-def stack(x, y, low, high, pads="v"):
-    """Vias from metal low to metal high at one point, with upright pads between them."""
+def stack(x, y, low, high, net):
+    """Vias from metal low to metal high at one point, with pads between."""
     for level in range(low, high):
-        via(level, x, y, below=None, above=None)
+        via(level, x, y, net, below=None, above=None)
     for level in range(low + 1, high):
-        box("m%d" % level, x - 0.1, y - 0.36, x + 0.1, y + 0.36)
-    patch("m%d" % low, x, y, "v", side=0.005)
-    patch("m%d" % high, x, y, "v", side=0.005)
+        box("m%d" % level, x - 0.1, y - 0.36, x + 0.1, y + 0.36, net)
+    patch("m%d" % low, x, y, "v", net, side=0.005)
+    patch("m%d" % high, x, y, "v", net, side=0.005)
 
 
-# Whole column, from the array edge down
+# Bitline precharge and equalizer of one port
+def precharge(port, y_top):
+    bl, bl_n = "bl" + port, "bl" + port + "_n"
+    block = Block("rf_precharge", "xpre_%s_" % port,
+                  {"bl": bl, "bl_n": bl_n, "pre_n": "pre_%s_n" % port, "vdd": "vdd"},
+                  {"bl": TRACK[bl], "bl_n": TRACK[bl_n], "vdd": TRACK["vdd"]})
+    pull = block.row(["xpulln", "xpull"], ["bl_n", "vdd", "bl"], y_top)
+    equal = block.below(["xequal"], ["bl", "bl_n"])
+    x, y = pull.gate(0, "l", "down", join=[1])
+    equal.gate(0, "l", "up")
+    for k in range(3):
+        pull.wire(k)
+    equal.wire(0)
+    equal.wire(1)
+
+    # Lift the gate line to its control line on Metal3
+    x_lift = TRACK["vss"]
+    m1_run(x - 0.13, x_lift + 0.145, y, block.net("pre_n"))
+    via(1, x_lift, y, block.net("pre_n"), below="h", above=None)
+    pad(2, x_lift, y, block.net("pre_n"))
+    lift(x_lift, y, block.net("pre_n"))
+    control(block.net("pre_n"), y)
+    return block
+
+
+# Sense amplifier tracks, the latch nodes outermost with quiet tracks beside them
+SA_TOP = {"sl_n": GRID[0], "bl_n": GRID[1], "vss": GRID[2], "tail": GRID[3], "sae": GRID[4], "bl": GRID[5], "sl": GRID[6]}
+SA_GATES = {"sl_n": GRID[0], "up_n": GRID[1], "done": GRID[2], "vss": GRID[3], "sae": GRID[4], "dn_n": GRID[5], "sl": GRID[6]}
+SA_PMOS = {"sl_n": GRID[0], "up_n": GRID[1], "done": GRID[2], "vdd": GRID[3], "sae": GRID[4], "dn_n": GRID[5], "sl": GRID[6]}
+SA_DRIVER = {"up_n": GRID[1], "sae_n": GRID[2], "sae_d": GRID[3], "sae": GRID[4], "dn_n": GRID[5],
+             "vdd": GRID[0], "dn": GRID[6], "vss": GRID[0]}
+DOUBLE = 1.0
+SA_DRIVER_DOUT = GRID[1]
+
+
+def sense_amp(port, y_top):
+    """Current-latch amplifier, input pair at the top and the bus driver at the bottom."""
+    b = Block("rf_sense_amp", "xsa_%s_" % port,
+              {"bl": "bl" + port, "bl_n": "bl" + port + "_n", "sae": "sae_" + port,
+               "dout": "dout_" + port, "vdd": "vdd_sa", "vss": "vss"}, dict(SA_TOP))
+    rails = []
+
+    # Latch NMOS, input pair and latch NMOS, each half a turn from its partner
+    latch_n = b.row(["xlatnn", "dummy"], ["src_n", "sl_n", "sl_n"], y_top)
+    input_n = b.below(["xinn", "dummy"], ["tail", "src_n", "src_n"])
+    input_p = b.below(["dummy", "xin"], ["src", "src", "tail"], gap=PAIR_GAP)
+    latch_p = b.below(["dummy", "xlatn"], ["sl", "sl", "src"])
+    latch_n.tie(1, "r", "up")
+    latch_n.to(0, "r", "down", far=True)
+    dummy = input_n.tie(1, "r", "up")
+    box("m1", dummy[0] - 0.13, input_n.strip(1), dummy[0] + 0.13, latch_n.strip(0), b.net("src_n"))
+    box("m1", dummy[0] - 0.13, input_n.strip(1) - 0.08, dummy[0] + 0.13, input_n.strip(2) + 0.08, b.net("src_n"))
+    input_n.to(0, "l", "up", far=True)
+    dummy = input_p.tie(0, "l", "down")
+    box("m1", dummy[0] - 0.13, latch_p.strip(2), dummy[0] + 0.13, input_p.strip(0), b.net("src"))
+    box("m1", dummy[0] - 0.13, input_p.strip(0) - 0.08, dummy[0] + 0.13, input_p.strip(1) + 0.08, b.net("src"))
+    input_p.to(1, "r", "down", far=True)
+    latch_p.to(1, "l", "up", far=True)
+    latch_p.tie(0, "l", "down")
+    for k in (1, 2):
+        latch_n.wire(k)
+    for k in (0, 1):
+        latch_p.wire(k)
+    tail_y = (input_p.strip(2) + input_n.strip(0)) / 2
+    box("m1", min(input_p.x0, input_n.x0), input_p.strip(2) - 0.08, max(input_p.x1, input_n.x1),
+        input_n.strip(0) + 0.08, b.net("tail"))
+    via(1, b.x("tail"), tail_y, b.net("tail"), below=None, above="v")
+    b.touch("tail", tail_y)
+
+    # Tail on sae
+    tail = b.below(["xtail"], ["vss", "tail"])
+    b.sae_y = tail.to(0, "r", "up")[1]
+    tail.wire(1)
+    tail.wire(0)
+    b.places.update(SA_GATES)
+
+    # Completion gate NMOS, both stacks in one row
+    done_n = b.below(["xdonen2", "xdonen1", "xdonen3", "xdonen4"], ["vss", "done1", "done", "done2", "vss"])
+    done_n.to(3, "r", "up")
+    done_n.to(2, "l", "up", far=True)
+    done_n.to(0, "l", "down")
+    done_n.to(1, "r", "down", far=True)
+    for k in (0, 2, 4):
+        done_n.wire(k)
+    done_n.pad_strip(1)
+    done_n.pad_strip(3)
+
+    # Output NAND NMOS stacks
+    up_n = b.below(["xupn1", "xupn2", "xupn3"], ["up_n", "up1", "up2", "vss"])
+    up_n.to(1, "l", "up", far=True)
+    up_n.to(2, "r", "down", far=True)
+    up_n.to(0, "l", "down")
+    up_n.wire(0)
+    up_n.wire(3)
+    up_n.pad_strip(1)
+    up_n.pad_strip(2)
+    dn_n = b.below(["xdnn3", "xdnn2", "xdnn1"], ["vss", "dn2", "dn1", "dn_n"])
+    dn_n.to(2, "l", "up")
+    dn_n.to(1, "r", "down", far=True)
+    dn_n.to(0, "l", "down")
+    dn_n.wire(0)
+    dn_n.wire(3)
+    dn_n.pad_strip(1)
+    dn_n.pad_strip(2)
+
+    # Taps between the NMOS and PMOS rows
+    vss_rail, vdd_rail, p_top = tap_pair(dn_n.y0, "vdd_sa")
+    b.places.update(SA_PMOS)
+    for net, y in (("vss", vss_rail), ("vdd", vdd_rail)):
+        rail_to_track(b.x(net), y, b.net(net))
+        b.touch(net, y)
+        rails.append((net, b.x(net), y))
+
+    # Latch PMOS pair between dummies
+    latch = b.row(["dummy", "xlatp", "xlatpn", "dummy"], ["sl", "sl", "vdd", "sl_n", "sl_n"], p_top - CHANNEL)
+    latch.to(1, "l", "up", far=True)
+    latch.tie(3, "r", "up")
+    latch.to(2, "r", "down", far=True)
+    latch.tie(0, "l", "down")
+    for k in range(5):
+        latch.wire(k)
+
+    # Completion gate PMOS
+    done_p = b.below(["xdonep", "xdonepn"], ["done", "vdd", "done"])
+    done_p.to(1, "l", "down", far=True)
+    done_p.to(0, "r", "down")
+    for k in range(3):
+        done_p.wire(k)
+
+    # Output NAND PMOS, sharing a double channel
+    up_p = b.below(["xupp3", "xupp2", "xupp1"], ["up_n", "vdd", "up_n", "vdd"])
+    dn_p = b.below(["xdnp3", "xdnp2", "xdnp1"], ["dn_n", "vdd", "dn_n", "vdd"], gap=DOUBLE)
+    up_p.to(0, "l", "down", shift=0.09)
+    up_p.to(2, "r", "down", far=True)
+    up_p.to(1, "l", "down", far=True, lane=1)
+    dn_p.to(2, "r", "up")
+    for k in range(4):
+        up_p.wire(k)
+        dn_p.wire(k)
+
+    # Latch reset, two stacks sharing the supply strip
+    reset = b.below(["xpres2", "xpres1", "xpresn1", "xpresn2"], ["sl", "pre", "vdd", "pre_n", "sl_n"], gap=DOUBLE)
+    dn_p.to(0, "r", "down")
+    dn_p.to(1, "l", "down", far=True)
+    b.places["sae_d"] = GRID[3]
+    reset.to(3, "l", "up")
+    b.places["vdd"] = GRID[2]
+    reset.wire(0)
+    reset.wire(4)
+    reset.wire(2)
+    reset.pad_strip(1)
+    reset.pad_strip(3)
+    b.places.update(SA_DRIVER)
+
+    # Sense-enable buffer PMOS
+    buffer_d = b.below(["xbufp2"], ["vdd", "sae_d"], gap=DOUBLE)
+    reset.to(1, "r", "down", far=True, join=[2])
+    reset.to(0, "l", "down", lane=1)
+    buffer_d.wire(0)
+    buffer_d.wire(1)
+    buffer_s = b.below(["xbufp1"], ["vdd", "sae_n"])
+    buffer_d.to(0, "l", "down")
+    buffer_s.wire(0)
+    buffer_s.wire(1)
+
+    # Inverter of dn_n and the bus driver PMOS
+    invert_p = b.below(["xdnip"], ["vdd", "dn"])
+    buffer_s.to(0, "r", "down")
+    invert_p.wire(0)
+    invert_p.wire(1)
+    drive_p = b.below(["xdrvp"], ["dout", "vdd"])
+    invert_p.to(0, "r", "down")
+    drive_p.to(0, "l", "up")
+    b.places["dout"] = GRID[1]
+    drive_p.wire(0)
+    drive_p.wire(1)
+
+    # Bus keeper PMOS, keep_n on a Metal1 line at the edge
+    keep_p = b.below(["xkeepp1", "xkeepp2"], ["keep_n", "vdd", "dout"])
+    keep_x = 2.62
+    keep_top = keep_p.gate(1, "r", "up")
+    box("m1", keep_top[0], keep_top[1] - 0.105, keep_x + 0.105, keep_top[1] + 0.105, b.net("keep_n"))
+    keep_p.wire(0, x=keep_x)
+    keep_p.wire(1)
+    keep_p.wire(2)
+    well(p_top, latch.y1, keep_p.y0)
+
+    # Bus keeper NMOS
+    keep_n = b.below(["xkeepn1", "xkeepn1b", "xkeepn2s", "xkeepn2"], ["keep_n", "keepm", "vss", "keepg", "dout"],
+                     gap=TRANSITION)
+    keep_p.to(0, "l", "down")
+    keep_bottom = keep_n.gate(3, "r", "up")
+    box("m1", keep_bottom[0], keep_bottom[1] - 0.105, keep_x + 0.105, keep_bottom[1] + 0.105, b.net("keep_n"))
+    keep_n.wire(0, x=keep_x)
+    box("m1", keep_x - 0.105, keep_n.strip(0) - 0.08, keep_x + 0.105, keep_top[1] + 0.105, b.net("keep_n"))
+    keep_n.wire(2)
+    keep_n.wire(4)
+    keep_n.pad_strip(1)
+    keep_n.pad_strip(3)
+
+    # Bus driver NMOS stack
+    drive_n = b.below(["xdrvs", "xdrvn"], ["vss", "drvn", "dout"], gap=DOUBLE)
+    keep_n.to(0, "l", "down", join=[1], shift=0.09)
+    keep_n.to(2, "l", "down", far=True, lane=1)
+    drive_n.to(1, "r", "up", lane=1)
+    drive_n.wire(0)
+    drive_n.wire(2)
+    drive_n.pad_strip(1)
+
+    # Inverter of dn_n
+    invert_n = b.below(["xdnin"], ["vss", "dn"])
+    drive_n.to(0, "l", "down")
+    invert_n.to(0, "r", "down")
+    invert_n.wire(0)
+    invert_n.wire(1)
+
+    # Sense-enable buffer NMOS
+    buffer_n = b.below(["xbufn2", "xbufn1b", "xbufn1"], ["sae_d", "vss", "bufn", "sae_n"], gap=DOUBLE)
+    buffer_n.to(2, "l", "up", join=[1], lane=0)
+    buffer_n.to(0, "r", "down")
+    buffer_n.wire(0)
+    buffer_n.wire(1)
+    buffer_n.wire(3)
+    buffer_n.pad_strip(2)
+    rail = substrate_rail(buffer_n.y0 - CHANNEL - 0.2)
+    rail_to_track(b.x("vss"), rail, b.net("vss"))
+    b.touch("vss", rail)
+    rails.append(("vss", b.x("vss"), rail))
+    b.bottom = rail - 0.15
+    b.rails = rails
+    b.places_of = {"sl": SA_TOP["sl"], "sl_n": SA_TOP["sl_n"], "done": SA_GATES["done"]}
+    return b
+
+
+# Write driver tracks, the data latch above and the bitline stacks below
+WD_LATCH = {"vss": GRID[0], "vdd": GRID[0], "lat_open_n": GRID[1], "store_n": GRID[2], "data": GRID[3],
+            "data_n": GRID[4], "din": GRID[5], "lat_open": GRID[6]}
+WD_DRIVE = {"bl": GRID[0], "bl_n": GRID[1], "we_n": GRID[2], "data": GRID[3], "data_n": GRID[4],
+            "we_en": GRID[5], "vdd": GRID[6], "vss": GRID[6], "tail": GRID[2]}
+
+
+def write_driver(y_top):
+    """Data latch, then the hold stacks and pull-downs on port A's bitlines."""
+    b = Block("rf_write_driver", "xwrite_",
+              {"bl": "bla", "bl_n": "bla_n", "din": "din", "lat_open": "lat_open", "we_en": "we_en",
+               "vdd": "vdd_wd", "vss": "vss"}, dict(WD_LATCH))
+    rails = []
+
+    # Data latch NMOS
+    clock_n = b.row(["xclkn"], ["vss", "lat_open_n"], y_top)
+    clock_n.to(0, "r", "up")
+    clock_n.wire(0)
+    clock_n.wire(1)
+    input_n = b.below(["xinn1", "xinn2"], ["vss", "inn", "store_n"])
+    input_n.to(1, "r", "up", far=True)
+    input_n.to(0, "r", "down")
+    input_n.wire(0)
+    input_n.wire(2)
+    input_n.pad_strip(1)
+    hold_n = b.below(["xfbn2", "xfbn1"], ["store_n", "fbn", "vss"])
+    hold_n.to(0, "l", "up", far=True)
+    hold_n.to(1, "r", "down", far=True)
+    hold_n.wire(0)
+    hold_n.wire(2)
+    hold_n.pad_strip(1)
+    forward_n = b.below(["xfwdn"], ["vss", "data"])
+    forward_n.to(0, "l", "down")
+    forward_n.wire(0)
+    forward_n.wire(1)
+    invert_n = b.below(["xdatn"], ["vss", "data_n"])
+    invert_n.to(0, "r", "down")
+    invert_n.wire(0)
+    invert_n.wire(1)
+
+    # Taps between the latch NMOS and PMOS
+    vss_rail, vdd_rail, p_top = tap_pair(invert_n.y0, "vdd_wd")
+    for net, y in (("vss", vss_rail), ("vdd", vdd_rail)):
+        rail_to_track(b.x(net), y, b.net(net))
+        b.touch(net, y)
+        rails.append((net, b.x(net), y))
+
+    # Data latch PMOS
+    invert_p = b.row(["xdatp"], ["vdd", "data_n"], p_top - CHANNEL)
+    invert_p.to(0, "r", "up")
+    invert_p.wire(0)
+    invert_p.wire(1)
+    forward_p = b.below(["xfwdp"], ["vdd", "data"])
+    forward_p.to(0, "l", "up")
+    forward_p.wire(0)
+    forward_p.wire(1)
+    hold_p = b.below(["xfbp1", "xfbp2"], ["vdd", "fbp", "store_n"])
+    hold_p.to(1, "l", "up", far=True)
+    hold_p.to(0, "l", "down")
+    hold_p.wire(0)
+    hold_p.wire(2)
+    hold_p.pad_strip(1)
+    input_p = b.below(["xinp2", "xinp1"], ["store_n", "inp", "vdd"])
+    input_p.to(1, "r", "up", far=True)
+    input_p.to(0, "r", "down")
+    input_p.wire(0)
+    input_p.wire(2)
+    input_p.pad_strip(1)
+    clock_p = b.below(["xclkp"], ["vdd", "lat_open_n"])
+    clock_p.to(0, "r", "down")
+    clock_p.wire(0)
+    clock_p.wire(1)
+    b.lat_open_y = clock_p.y0 - CHANNEL / 2
+
+    # Write-enable inverter PMOS, its supply strip across to the hold stacks
+    enable_p = b.below(["xwenp"], ["vdd", "we_n"], gap=DOUBLE)
+    b.places.update({"we_n": GRID[2], "we_en": GRID[5]})
+    enable_p.to(0, "r", "down")
+    enable_p.wire(0)
+    b.places["vdd"] = GRID[6]
+    enable_p.wire(0)
+    enable_p.wire(1)
+    b.places.update(WD_DRIVE)
+
+    # Hold stacks on both bitlines
+    hold = b.below(["xholdw", "xholdd", "xholddn", "xholdwn"], ["bl", "hold", "vdd", "hold_n", "bl_n"], gap=DOUBLE)
+    hold.to(3, "l", "up", lane=1)
+    hold.to(1, "r", "down", far=True)
+    hold.to(2, "l", "up", far=True, shift=-0.1)
+    hold.to(0, "l", "down")
+    for k in (0, 2, 4):
+        hold.wire(k)
+    hold.pad_strip(1)
+    hold.pad_strip(3)
+    b.drop_y = hold.y1 + 0.26
+    well(p_top, invert_p.y1, hold.y0)
+
+    # Write-enable inverter NMOS
+    enable_n = b.below(["xwenn"], ["vss", "we_n"], gap=TRANSITION)
+    enable_n.to(0, "r", "down")
+    enable_n.wire(0)
+    enable_n.wire(1)
+    b.we_y = enable_n.y0 - CHANNEL / 2
+
+    # Pull-downs and their shared enable
+    pull = b.below(["xdrvn", "xdrv"], ["bl_n", "tail", "bl"], gap=DOUBLE)
+    pull.to(0, "l", "down")
+    pull.to(1, "r", "up")
+    pull.wire(0)
+    pull.wire(1)
+    pull.wire(2)
+    enable = b.below(["xwe"], ["vss", "tail"])
+    enable.to(0, "r", "up")
+    enable.wire(0)
+    enable.wire(1)
+    rail = substrate_rail(enable.y0 - CHANNEL - 0.2)
+    rail_to_track(b.x("vss"), rail, b.net("vss"))
+    b.touch("vss", rail)
+    rails.append(("vss", b.x("vss"), rail))
+    b.bottom = rail - 0.15
+    b.rails = rails
+    return b
+
+
+def jog(net, x_from, x_to, y, metal="m3"):
+    """Metal2 at x_from over to Metal2 at x_to on Metal3."""
+    via(2, x_from, y, net, below="v", above=None)
+    via(2, x_to, y, net, below="v", above=None)
+    box(metal, min(x_from, x_to) - 0.145, y - 0.12, max(x_from, x_to) + 0.145, y + 0.12, net)
+
+
 def column():
-    # precharges and their well tie, next to the array
-    pull_b, equal_b = precharge(0.0, "b", "l")
-    pull_a, equal_a = precharge(equal_b.y1 + 0.35, "a", "r")
-    tap = layout.create_cell("ntap1", "SG13_dev", {"w": "2.4u", "l": "0.6u"})
-    tap_y = equal_a.y1 + 0.5
-    top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(0.3, tap_y)))
-    box("m1", 0.3, tap_y + 0.02, 2.85, tap_y + 0.58)
-    via(1, TRACK["vdd"], tap_y + 0.3, below="h", above="v")
-    top_y = tap_y + 0.6 + 0.6
-    nwell(pull_b.y0 - 0.31, top_y)
-    box("psd", 0.0, pull_b.y0 - 0.18, WIDTH, equal_a.y1 + 0.18)
+    # Well tie and the precharges of both ports, next to the array
+    top_y = 0.0
+    tap_y = well_rail(top_y - 0.4, "vdd")
+    pre_a = precharge("a", tap_y - 0.3 - 0.04 - CHANNEL)
+    pre_b = precharge("b", pre_a.rows[-1].y0 - 1.0)
+    well(tap_y + 0.3 - 0.6 - 0.04, pre_a.rows[0].y1, pre_b.rows[-1].y0)
+    via(1, TRACK["vdd"], tap_y, "vdd", below=None, above="v")
+    pre_a.touch("vdd", tap_y)
+    for block in (pre_a, pre_b):
+        for net in ("bl", "bl_n", "vdd"):
+            block.touch(net, top_y)
+        block.draw()
+    supply_stack(TRACK["vdd"], tap_y, "vdd")
 
-    # array supply tracks down to Metal5
-    box("m2", TRACK["vss"] - 0.1, top_y - 0.72, TRACK["vss"] + 0.1, top_y)
-    stack(TRACK["vss"], top_y - 0.36, 2, 5)
-    box("m2", TRACK["vdd"] - 0.1, pull_b.strip(1) - 0.15, TRACK["vdd"] + 0.1, top_y)
-    stack(TRACK["vdd"], top_y - 0.36, 2, 5)
+    # Array ground track down to its supply line
+    track(TRACK["vss"], top_y - 0.6, top_y, "vss")
+    stack(TRACK["vss"], top_y - 0.36, 2, 5, "vss")
 
-    # port B bitlines rise to Metal5 at the bottom of the precharges
-    for k, net in enumerate(("blb", "blb_n")):
-        y = pull_b.y0 + 0.3 + 0.5 * k
-        box("m2", TRACK[net] - 0.1, pull_b.strip(0) - 0.145, TRACK[net] + 0.1, top_y)
-        stack(TRACK[net], y, 2, 5)
-
-    # write driver, with port A's bitlines on Metal2 down to its latch
-    driver = write_driver(pull_b.y0 - 0.62)
+    # Port A bitlines up to Metal4 over port B's amplifier
+    sa_top = pre_b.rows[-1].y0 - 2.8
+    lift_y = sa_top + 2.1
     for net in ("bla", "bla_n"):
-        box("m2", TRACK[net] - 0.1, driver.spans[net[:2] + net[3:]][0], TRACK[net] + 0.1, top_y)
-    label("din", "m2", driver["din"], sum(driver.spans["din"]) / 2)
+        track(TRACK[net], lift_y, top_y, net)
+        box("m2", min(TRACK[net], PASS[net]) - 0.1, lift_y - 0.36, max(TRACK[net], PASS[net]) + 0.1, lift_y + 0.36, net)
+        stack(PASS[net], lift_y, 2, 4, net)
 
-    # port A amplifier, its bitlines back from Metal4
-    amp_a = sense_amp(driver.bottom - 0.29, "sae_a")
-    for k, net in enumerate(("bl", "bl_n")):
-        y = driver.bottom - 0.29 - 0.6 - 0.5 * k
-        box("m4", BYPASS_X[net] - 0.1, y - 0.145, BYPASS_X[net] + 0.1, driver.spans[net][0])
-        via(3, BYPASS_X[net], y, below="h", above=None)
-        box("m3", SA_X[net] - 0.145, y - 0.12, BYPASS_X[net] + 0.145, y + 0.12)
-        via(2, SA_X[net], y, below="v", above=None)
-    label("dout_a", "m2", amp_a["dout"], sum(amp_a.spans["dout"]) / 2)
+    # Port B amplifier, its bitlines jogged onto the amplifier's tracks
+    amp_b = sense_amp("b", sa_top)
+    jog("blb_n", TRACK["blb_n"], SA_TOP["bl_n"], sa_top + 1.3)
+    track(TRACK["blb_n"], sa_top + 1.3, top_y, "blb_n")
+    amp_b.touch("bl_n", sa_top + 1.3)
+    jog("blb", TRACK["blb"], SA_TOP["bl"], sa_top + 0.7)
+    track(TRACK["blb"], sa_top + 0.7, top_y, "blb")
+    amp_b.touch("bl", sa_top + 0.7)
+    amp_b.draw()
 
-    # port B amplifier, its bitlines down from Metal5
-    amp_b = sense_amp(amp_a.bottom - 0.03, "sae_b")
-    for k, net in enumerate(("blb", "blb_n")):
-        y = amp_a.bottom - 0.03 - 0.6 - 0.5 * k
-        x_to = SA_X[net[:2] + net[3:]]
-        box("m5", TRACK[net] - 0.1, y - 0.145, TRACK[net] + 0.1, pull_b.y0 + 0.3 + 0.5 * k)
-        via(4, TRACK[net], y, below="h", above=None)
-        box("m4", x_to - 0.145, y - 0.12, TRACK[net] + 0.145, y + 0.12)
-        via(3, x_to, y, below=None, above=None)
-        box("m3", x_to - 0.1, y - 0.36, x_to + 0.1, y + 0.36)
-        via(2, x_to, y, below="v", above=None)
-    label("dout_b", "m2", amp_b["dout"], sum(amp_b.spans["dout"]) / 2)
+    # Write driver, port A's bitlines dropping back to Metal2 at its hold stacks
+    driver = write_driver(amp_b.bottom - 0.6)
+    for net, x in (("bla", WD_DRIVE["bl"]), ("bla_n", WD_DRIVE["bl_n"])):
+        y = driver.drop_y
+        box("m4", PASS[net] - 0.1, y - 0.145, PASS[net] + 0.1, lift_y + 0.145, net)
+        stack(PASS[net], y, 2, 4, net)
+        driver.touch(net[:2] + net[3:], y)
+    driver.draw()
+    control("lat_open", driver.lat_open_y)
+    lift(driver.x("lat_open"), driver.lat_open_y, "lat_open")
+    control("we_en", driver.we_y)
+    lift(WD_DRIVE["we_en"], driver.we_y, "we_en")
+    low, high = driver.spans[("din", WD_LATCH["din"])]
+    label("din", "m2", WD_LATCH["din"], (low + high) / 2)
 
-    # supplies along the column, ports at the top edge
-    bottom = amp_b.bottom
-    supply_lines(bottom, top_y, SUPPLY)
-    for net in SUPPLY:
-        label(net, "m5", SUPPLY[net], bottom + 0.2)
+    # Port A amplifier
+    sa_a_top = driver.bottom - 1.4
+    amp_a = sense_amp("a", sa_a_top)
+    jog("bla", WD_DRIVE["bl"], SA_TOP["bl"], sa_a_top + 0.8)
+    driver_low = driver.spans[("bl", WD_DRIVE["bl"])][0]
+    track(WD_DRIVE["bl"], sa_a_top + 0.8, driver_low, "bla")
+    amp_a.touch("bl", sa_a_top + 0.8)
+    track(WD_DRIVE["bl_n"], sa_a_top, driver.spans[("bl_n", WD_DRIVE["bl_n"])][0], "bla_n")
+    amp_a.draw()
+
+    # Sense enables, bus outputs and latch nodes
+    for amp, port in ((amp_a, "a"), (amp_b, "b")):
+        control("sae_" + port, amp.sae_y)
+        lift(SA_TOP["sae"], amp.sae_y, "sae_" + port)
+        low, high = amp.spans[("dout", SA_DRIVER_DOUT)]
+        label("dout_" + port, "m2", SA_DRIVER_DOUT, (low + high) / 2)
+        for net in ("sl", "sl_n", "done"):
+            low, high = amp.spans[(net, amp.places_of[net])]
+            label("xsa_%s_%s" % (port, net), "m2", amp.places_of[net], (low + high) / 2)
+
+    # Supply lines along the column
+    bottom = amp_a.bottom
+    for block in (amp_b, driver, amp_a):
+        for net, x, y in block.rails:
+            supply_stack(x, y, block.net(net))
+    for net, x in SUPPLY.items():
+        box("m5", x - 0.14, bottom, x + 0.14, top_y, net)
+        label(net, "m5", x, bottom + 0.3)
     for net in ("bla", "bla_n", "blb", "blb_n"):
         label(net, "m2", TRACK[net], top_y - 0.1)
     top.transform(db.DTrans(0, -bottom))
+    return bottom
+
+
+def check_devices():
+    """Every schematic device placed exactly once, between the same nets."""
+    expected = {}
+    for prefix, name, ports in (
+            ("xpre_a_", "rf_precharge", {"bl": "bla", "bl_n": "bla_n", "pre_n": "pre_a_n", "vdd": "vdd"}),
+            ("xpre_b_", "rf_precharge", {"bl": "blb", "bl_n": "blb_n", "pre_n": "pre_b_n", "vdd": "vdd"}),
+            ("xsa_a_", "rf_sense_amp", {}), ("xsa_b_", "rf_sense_amp", {}), ("xwrite_", "rf_write_driver", {})):
+        for device, values in SCHEMATIC[name].items():
+            drain, gate, source = values["nets"][:3]
+            expected[prefix + device] = (values["kind"], {drain, source}, gate, values["w"], values["l"])
+    found = {}
+    for name, kind, drain, gate, source, w, l in placed:
+        assert name not in found, "%s placed twice" % name
+        found[name] = (kind, {drain, source}, gate, w, l)
+    missing = sorted(set(expected) - set(found))
+    wrong = sorted(n for n in found if n in expected and found[n] != expected[n])
+    return ["device %s is not placed" % n for n in missing] + ["device %s differs from the schematic" % n for n in wrong]
+
+
+def check_spacing():
+    """Shapes of different nets on one layer must keep the layer's space."""
+    errors = []
+    for name, shapes in drawn.items():
+        rule = SPACE[name] - 1e-6
+        shapes = sorted(shapes, key=lambda item: item[1][0])
+        for i, (net, (x0, y0, x1, y1)) in enumerate(shapes):
+            for other, (u0, v0, u1, v1) in shapes[i + 1:]:
+                if u0 - x1 >= rule:
+                    break
+                if other == net:
+                    continue
+                dx, dy = max(u0 - x1, x0 - u1), max(v0 - y1, y0 - v1)
+                if dx < 0 and dy < 0:
+                    gap = -1.0
+                elif dx < 0 or dy < 0:
+                    gap = max(dx, dy)
+                else:
+                    gap = math.hypot(dx, dy)
+                if gap < rule:
+                    where = (round(max(x0, u0), 2), round(max(y0, v0), 2))
+                    errors.append((-where[1], "%s: %s and %s %.3f apart near (%.2f, %.2f)"
+                                   % (name, net, other, gap, *where)))
+    return [text for _, text in sorted(set(errors))]
 
 
 if __name__ == "__main__":
     column()
+    problems = check_devices() + check_spacing()
+    for line in problems[:40]:
+        print("layout: " + line)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT, options)
     box_um = top.dbbox()
     print("layout: wrote %s, %.2f by %.2f um" % (OUTPUT, box_um.width(), box_um.height()))
+    if problems:
+        sys.exit("layout: %d problems" % len(problems))
