@@ -19,7 +19,7 @@ WIDTH = 3.0
 CENTRE = WIDTH / 2
 TRACK = {"bla": 0.25, "bla_n": 0.75, "vss": 1.25, "blb": 1.75, "blb_n": 2.25, "vdd": 2.75}
 SUPPLY = {"vss": 1.25, "vdd_sa": 1.75, "vdd_wd": 2.25, "vdd": 2.75}
-PASS = {"bla": 0.27, "bla_n": 0.68}
+PASS = {"bla": 0.2, "bla_n": 0.68}
 GRID = [0.27 + 0.41 * k for k in range(7)]
 CHANNEL = 0.52
 TRANSITION = 0.72
@@ -153,7 +153,6 @@ def footprint(kind, finger, l, ng):
     activ = db.DBox()
     for shape in cell.shapes(layout.layer(*LAYER["activ"])).each():
         activ += shape.dbox
-    layout.delete_cell(cell.cell_index())
     return activ.height(), activ.width()
 
 
@@ -303,6 +302,9 @@ class Block:
 
     def draw(self, skip=()):
         for (net, x), (low, high) in self.spans.items():
+            if high - low < 0.43:
+                middle = (low + high) / 2
+                low, high = middle - 0.215, middle + 0.215
             if net not in skip:
                 track(x, low, high, self.net(net))
 
@@ -332,10 +334,14 @@ def tap_pair(y_last, vdd):
     return vss_rail, vdd_rail, vdd_rail - 0.3 - 0.04
 
 
-def well(p_top, first_top, last_bottom):
-    """NWell and pSD over PMOS rows hanging below a well tie row."""
+def well(p_top, first_top, last_bottom, tie_top=None):
+    """NWell and pSD over PMOS rows hanging below a well tie row, and around a tie row among them."""
     box("nwell", 0.0, last_bottom - 0.31, WIDTH, p_top + 0.6 + 0.24)
-    box("psd", 0.0, last_bottom - 0.18, WIDTH, first_top + 0.18)
+    if tie_top is None:
+        box("psd", 0.0, last_bottom - 0.18, WIDTH, first_top + 0.18)
+    else:
+        box("psd", 0.0, tie_top + CHANNEL - 0.18, WIDTH, first_top + 0.18)
+        box("psd", 0.0, last_bottom - 0.18, WIDTH, tie_top - 0.6 - CHANNEL + 0.18)
 
 
 def supply_stack(x, y, net, x_line=None):
@@ -385,7 +391,9 @@ def precharge(port, y_top):
     pull = block.row(["xpulln", "xpull"], ["bl_n", "vdd", "bl"], y_top)
     equal = block.below(["xequal"], ["bl", "bl_n"])
     x, y = pull.gate(0, "l", "down", join=[1])
-    equal.gate(0, "l", "up")
+    x_equal = equal.x0 - 0.135
+    equal.gate(0, "l", "up", shift=x - x_equal)
+    box("poly", x, y - 0.15, x_equal + 0.065, y + 0.15, block.net("pre_n"))
     for k in range(3):
         pull.wire(k)
     equal.wire(0)
@@ -427,11 +435,11 @@ def sense_amp(port, y_top):
     latch_n.to(0, "r", "down", far=True)
     dummy = input_n.tie(1, "r", "up")
     box("m1", dummy[0] - 0.13, input_n.strip(1), dummy[0] + 0.13, latch_n.strip(0), b.net("src_n"))
-    box("m1", dummy[0] - 0.13, input_n.strip(1) - 0.08, dummy[0] + 0.13, input_n.strip(2) + 0.08, b.net("src_n"))
+    box("m1", input_n.x1 - 0.05, input_n.strip(1) - 0.08, dummy[0] + 0.13, input_n.strip(2) + 0.08, b.net("src_n"))
     input_n.to(0, "l", "up", far=True)
     dummy = input_p.tie(0, "l", "down")
     box("m1", dummy[0] - 0.13, latch_p.strip(2), dummy[0] + 0.13, input_p.strip(0), b.net("src"))
-    box("m1", dummy[0] - 0.13, input_p.strip(0) - 0.08, dummy[0] + 0.13, input_p.strip(1) + 0.08, b.net("src"))
+    box("m1", dummy[0] - 0.13, input_p.strip(0) - 0.08, input_p.x0 + 0.05, input_p.strip(1) + 0.08, b.net("src"))
     input_p.to(1, "r", "down", far=True)
     latch_p.to(1, "l", "up", far=True)
     latch_p.tie(0, "l", "down")
@@ -449,8 +457,8 @@ def sense_amp(port, y_top):
     tail = b.below(["xtail"], ["vss", "tail"])
     b.sae_y = tail.to(0, "r", "up")[1]
     tail.wire(1)
-    tail.wire(0)
     b.places.update(SA_GATES)
+    tail.wire(0)
 
     # Completion gate NMOS, both stacks in one row
     done_n = b.below(["xdonen2", "xdonen1", "xdonen3", "xdonen4"], ["vss", "done1", "done", "done2", "vss"])
@@ -522,7 +530,7 @@ def sense_amp(port, y_top):
     dn_p.to(1, "l", "down", far=True)
     b.places["sae_d"] = GRID[3]
     reset.to(3, "l", "up")
-    b.places["vdd"] = GRID[2]
+    b.places["vdd"] = GRID[0]
     reset.wire(0)
     reset.wire(4)
     reset.wire(2)
@@ -546,7 +554,13 @@ def sense_amp(port, y_top):
     buffer_s.to(0, "r", "down")
     invert_p.wire(0)
     invert_p.wire(1)
-    drive_p = b.below(["xdrvp"], ["dout", "vdd"])
+    tie_top = invert_p.y0 - CHANNEL - 0.06
+    well_y = well_rail(tie_top, b.net("vdd"))
+    rail_to_track(b.x("vdd"), well_y, b.net("vdd"))
+    b.touch("vdd", well_y)
+    rails.append(("vdd", b.x("vdd"), well_y))
+    invert_p.gap_below = CHANNEL
+    drive_p = b.row(["xdrvp"], ["dout", "vdd"], tie_top - 0.6 - CHANNEL - 0.06)
     invert_p.to(0, "r", "down")
     drive_p.to(0, "l", "up")
     b.places["dout"] = GRID[1]
@@ -561,7 +575,7 @@ def sense_amp(port, y_top):
     keep_p.wire(0, x=keep_x)
     keep_p.wire(1)
     keep_p.wire(2)
-    well(p_top, latch.y1, keep_p.y0)
+    well(p_top, latch.y1, keep_p.y0, tie_top)
 
     # Bus keeper NMOS
     keep_n = b.below(["xkeepn1", "xkeepn1b", "xkeepn2s", "xkeepn2"], ["keep_n", "keepm", "vss", "keepg", "dout"],
@@ -800,6 +814,7 @@ def column():
     driver_low = driver.spans[("bl", WD_DRIVE["bl"])][0]
     track(WD_DRIVE["bl"], sa_a_top + 0.8, driver_low, "bla")
     amp_a.touch("bl", sa_a_top + 0.8)
+    amp_a.touch("bl_n", sa_a_top)
     track(WD_DRIVE["bl_n"], sa_a_top, driver.spans[("bl_n", WD_DRIVE["bl_n"])][0], "bla_n")
     amp_a.draw()
 
