@@ -19,7 +19,7 @@ WIDTH = 3.0
 CENTRE = WIDTH / 2
 TRACK = {"bla": 0.25, "bla_n": 0.75, "vss": 1.25, "blb": 1.75, "blb_n": 2.25, "vdd": 2.75}
 SUPPLY = {"vss": 1.25, "vdd_sa": 1.75, "vdd_wd": 2.25, "vdd": 2.75}
-PASS = {"bla": 0.2, "bla_n": 0.68}
+PASS = {"bla": 0.2, "bla_n": 2.8}
 GRID = [0.27 + 0.41 * k for k in range(7)]
 CHANNEL = 0.52
 TRANSITION = 0.72
@@ -204,7 +204,7 @@ class Row:
             ends = (bar0, d.poly_x0)
         x = bar0 + 0.065 + (shift if side == "l" else -shift)
         gap = self.gap_above if direction == "up" else self.gap_below
-        depth = gap / 2 if gap < 1.0 else (0.26 if lane == 0 else gap - 0.26)
+        depth = gap / 2 if gap < 1.0 else 0.26 + 0.48 * lane
         y = d.y1 + depth if direction == "up" else d.y0 - depth
         gates = [k, *join]
         low = min([d.gates[g][0] for g in gates] + [y])
@@ -410,12 +410,13 @@ def precharge(port, y_top):
 
 
 # Sense amplifier tracks, the latch nodes outermost with quiet tracks beside them
-SA_TOP = {"sl_n": GRID[0], "bl_n": GRID[1], "vss": GRID[2], "tail": GRID[3], "sae": GRID[4], "bl": GRID[5], "sl": GRID[6]}
-SA_GATES = {"sl_n": GRID[0], "up_n": GRID[1], "done": GRID[2], "vss": GRID[3], "sae": GRID[4], "dn_n": GRID[5], "sl": GRID[6]}
-SA_PMOS = {"sl_n": GRID[0], "up_n": GRID[1], "done": GRID[2], "vdd": GRID[3], "sae": GRID[4], "dn_n": GRID[5], "sl": GRID[6]}
-SA_DRIVER = {"up_n": GRID[1], "sae_n": GRID[2], "sae_d": GRID[3], "sae": GRID[4], "dn_n": GRID[5],
+SA_TOP = {"sl_n": GRID[0], "bl_n": GRID[2], "tail": GRID[3], "sae": GRID[3], "bl": GRID[4], "sl": GRID[6]}
+SA_GATES = {"sl_n": GRID[0], "up_n": GRID[1], "done": GRID[2], "vss": GRID[4], "sae": GRID[3], "dn_n": GRID[5], "sl": GRID[6]}
+SA_PMOS = {"sl_n": GRID[0], "up_n": GRID[1], "done": GRID[2], "vdd": GRID[4], "sae": GRID[3], "dn_n": GRID[5], "sl": GRID[6]}
+SA_DRIVER = {"up_n": GRID[1], "sae_n": GRID[2], "sae_d": GRID[4], "sae": GRID[3], "dn_n": GRID[5],
              "vdd": GRID[0], "dn": GRID[6], "vss": GRID[0]}
 DOUBLE = 1.0
+TRIPLE = 1.48
 SA_DRIVER_DOUT = GRID[1]
 
 
@@ -440,7 +441,8 @@ def sense_amp(port, y_top):
     dummy = input_p.tie(0, "l", "down")
     box("m1", dummy[0] - 0.13, latch_p.strip(2), dummy[0] + 0.13, input_p.strip(0), b.net("src"))
     box("m1", dummy[0] - 0.13, input_p.strip(0) - 0.08, input_p.x0 + 0.05, input_p.strip(1) + 0.08, b.net("src"))
-    input_p.to(1, "r", "down", far=True)
+    bl_y = input_p.to(1, "r", "down", far=True)[1]
+    b.touch("bl_n", bl_y)
     latch_p.to(1, "l", "up", far=True)
     latch_p.tie(0, "l", "down")
     for k in (1, 2):
@@ -455,13 +457,14 @@ def sense_amp(port, y_top):
 
     # Tail on sae
     tail = b.below(["xtail"], ["vss", "tail"])
-    b.sae_y = tail.to(0, "r", "up")[1]
     tail.wire(1)
     b.places.update(SA_GATES)
     tail.wire(0)
 
     # Completion gate NMOS, both stacks in one row
-    done_n = b.below(["xdonen2", "xdonen1", "xdonen3", "xdonen4"], ["vss", "done1", "done", "done2", "vss"])
+    done_n = b.below(["xdonen2", "xdonen1", "xdonen3", "xdonen4"], ["vss", "done1", "done", "done2", "vss"],
+                     gap=DOUBLE)
+    b.sae_y = tail.to(0, "r", "down")[1]
     done_n.to(3, "r", "up")
     done_n.to(2, "l", "up", far=True)
     done_n.to(0, "l", "down")
@@ -473,15 +476,15 @@ def sense_amp(port, y_top):
 
     # Output NAND NMOS stacks
     up_n = b.below(["xupn1", "xupn2", "xupn3"], ["up_n", "up1", "up2", "vss"])
+    dn_n = b.below(["xdnn3", "xdnn2", "xdnn1"], ["vss", "dn2", "dn1", "dn_n"], gap=DOUBLE)
     up_n.to(1, "l", "up", far=True)
-    up_n.to(2, "r", "down", far=True)
+    up_n.to(2, "r", "down", far=True, lane=1)
     up_n.to(0, "l", "down")
     up_n.wire(0)
     up_n.wire(3)
     up_n.pad_strip(1)
     up_n.pad_strip(2)
-    dn_n = b.below(["xdnn3", "xdnn2", "xdnn1"], ["vss", "dn2", "dn1", "dn_n"])
-    dn_n.to(2, "l", "up")
+    dn_n.to(2, "l", "up", lane=1)
     dn_n.to(1, "r", "down", far=True)
     dn_n.to(0, "l", "down")
     dn_n.wire(0)
@@ -515,11 +518,11 @@ def sense_amp(port, y_top):
 
     # Output NAND PMOS, sharing a double channel
     up_p = b.below(["xupp3", "xupp2", "xupp1"], ["up_n", "vdd", "up_n", "vdd"])
-    dn_p = b.below(["xdnp3", "xdnp2", "xdnp1"], ["dn_n", "vdd", "dn_n", "vdd"], gap=DOUBLE)
+    dn_p = b.below(["xdnp3", "xdnp2", "xdnp1"], ["dn_n", "vdd", "dn_n", "vdd"], gap=TRIPLE)
     up_p.to(0, "l", "down", shift=0.09)
-    up_p.to(2, "r", "down", far=True)
-    up_p.to(1, "l", "down", far=True, lane=1)
-    dn_p.to(2, "r", "up")
+    up_p.to(2, "r", "down", far=True, lane=1)
+    up_p.to(1, "l", "down", far=True, lane=2)
+    dn_p.to(2, "r", "up", far=True, lane=1)
     for k in range(4):
         up_p.wire(k)
         dn_p.wire(k)
@@ -528,7 +531,7 @@ def sense_amp(port, y_top):
     reset = b.below(["xpres2", "xpres1", "xpresn1", "xpresn2"], ["sl", "pre", "vdd", "pre_n", "sl_n"], gap=DOUBLE)
     dn_p.to(0, "r", "down")
     dn_p.to(1, "l", "down", far=True)
-    b.places["sae_d"] = GRID[3]
+    b.places["sae_d"] = GRID[4]
     reset.to(3, "l", "up")
     b.places["vdd"] = GRID[0]
     reset.wire(0)
@@ -750,9 +753,19 @@ def write_driver(y_top):
 
 def jog(net, x_from, x_to, y, metal="m3"):
     """Metal2 at x_from over to Metal2 at x_to on Metal3."""
+    if abs(x_to - x_from) < 0.5:
+        box("m2", min(x_from, x_to) - 0.1, y - 0.145, max(x_from, x_to) + 0.1, y + 0.145, net)
+        return
     via(2, x_from, y, net, below="v", above=None)
     via(2, x_to, y, net, below="v", above=None)
     box(metal, min(x_from, x_to) - 0.145, y - 0.12, max(x_from, x_to) + 0.145, y + 0.12, net)
+
+
+def pass_over(net, x_m2, x_m4, y):
+    """Metal2 at x_m2 to Metal4 at x_m4, jogging on Metal3."""
+    via(2, x_m2, y, net, below="v", above=None)
+    box("m3", min(x_m2, x_m4) - 0.145, y - 0.12, max(x_m2, x_m4) + 0.145, y + 0.12, net)
+    via(3, x_m4, y, net, below=None, above="v")
 
 
 def column():
@@ -777,10 +790,11 @@ def column():
     # Port A bitlines up to Metal4 over port B's amplifier
     sa_top = pre_b.rows[-1].y0 - 2.8
     lift_y = sa_top + 2.1
-    for net in ("bla", "bla_n"):
-        track(TRACK[net], lift_y, top_y, net)
-        box("m2", min(TRACK[net], PASS[net]) - 0.1, lift_y - 0.36, max(TRACK[net], PASS[net]) + 0.1, lift_y + 0.36, net)
-        stack(PASS[net], lift_y, 2, 4, net)
+    track(TRACK["bla"], lift_y, top_y, "bla")
+    box("m2", PASS["bla"] - 0.1, lift_y - 0.36, TRACK["bla"] + 0.1, lift_y + 0.36, "bla")
+    stack(PASS["bla"], lift_y, 2, 4, "bla")
+    track(TRACK["bla_n"], lift_y, top_y, "bla_n")
+    pass_over("bla_n", TRACK["bla_n"], PASS["bla_n"], lift_y)
 
     # Port B amplifier, its bitlines jogged onto the amplifier's tracks
     amp_b = sense_amp("b", sa_top)
@@ -797,7 +811,10 @@ def column():
     for net, x in (("bla", WD_DRIVE["bl"]), ("bla_n", WD_DRIVE["bl_n"])):
         y = driver.drop_y
         box("m4", PASS[net] - 0.1, y - 0.145, PASS[net] + 0.1, lift_y + 0.145, net)
-        stack(PASS[net], y, 2, 4, net)
+        if net == "bla":
+            stack(PASS[net], y, 2, 4, net)
+        else:
+            pass_over(net, x, PASS[net], y)
         driver.touch(net[:2] + net[3:], y)
     driver.draw()
     control("lat_open", driver.lat_open_y)
@@ -814,8 +831,9 @@ def column():
     driver_low = driver.spans[("bl", WD_DRIVE["bl"])][0]
     track(WD_DRIVE["bl"], sa_a_top + 0.8, driver_low, "bla")
     amp_a.touch("bl", sa_a_top + 0.8)
-    amp_a.touch("bl_n", sa_a_top)
-    track(WD_DRIVE["bl_n"], sa_a_top, driver.spans[("bl_n", WD_DRIVE["bl_n"])][0], "bla_n")
+    jog("bla_n", WD_DRIVE["bl_n"], SA_TOP["bl_n"], sa_a_top + 0.3)
+    amp_a.touch("bl_n", sa_a_top + 0.3)
+    track(WD_DRIVE["bl_n"], sa_a_top + 0.3, driver.spans[("bl_n", WD_DRIVE["bl_n"])][0], "bla_n")
     amp_a.draw()
 
     # Sense enables, bus outputs and latch nodes
