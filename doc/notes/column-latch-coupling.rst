@@ -1,29 +1,39 @@
-Extracted column amplifiers do not resolve
-==========================================
+Extracted column amplifiers carry a systematic offset
+=====================================================
 
-The drawn column passes DRC and LVS, but in the column_offset bench neither
-extracted amplifier resolves. With the largest read current of the bench
-(8 uA for 0.5 ns, about 250 mV of bitline split) in either direction, both
-latch nodes still sit between 0.85 V and 1.05 V at 1.8 ns, and ``sl_n`` is
-always the higher one. The row prints ``worst_offset_mv = nan`` at all five
-corners (``signoff run signoff/column.toml``). The schematic of the same
-column gives 1.4 mV on port A and 1.5 mV on port B at tt
-(``signoff sim signoff/column.toml column_offset --corner tt --schematic``),
-so the bench itself works.
+The first drawn column passed DRC and LVS, but neither extracted amplifier
+resolved in the column_offset bench, because ``sae`` ran on Metal2 beside
+``sl_n`` only (5.7 fF against almost none to ``sl``) and the completion gate
+and tristate stacks hung 15 um to 30 um below the latch.
 
-The extracted netlist (``signoff extract signoff/column.toml
-rf_column_periphery``) shows the cause. Each amplifier's tracks on Metal2
-put ``sae`` at x = 1.93 um, next to ``sl_n`` at x = 2.34 um, for most of
-the height of the latch and its loads. That gives 5.7 fF from ``sae_a`` to
-``sl_n`` and almost none to ``sl``, so the rising sense enable lifts
-``sl_n`` by a few hundred millivolts just as the latch starts to decide.
-The latch nodes also carry 13.9 fF (``sl``) and 18.3 fF (``sl_n``) in all,
-with 8.7 fF between them, against a few femtofarads of gates, because the
-completion gate and the tristate stacks hang 15 um to 30 um below the
-latch.
+The redraw for the current amplifier netlist places the latch, the
+completion gate and both output NAND stacks in one block of rows. The latch
+nodes run on the two outer tracks, and ``sae``, ``tail`` and ``done`` run on
+the inner tracks. Both amplifiers now resolve at tt. Three layout causes of
+offset were found on the way, each from ``signoff sim signoff/column.toml
+column_offset --corner tt`` on the extracted column, and fixed in turn.
 
-The fix is in the layout, not the circuit. Give both latch tracks the same
-quiet neighbours (a supply track on the far side of each), move ``sae``
-and the other switching tracks away from them, and place the completion
-gate and the tristate stacks next to the latch so that both tracks become
-short. Until then the column_offset row is on the list of open items.
++-----------------------------------------------+--------------------+
+| Layout at tt                                  | Worst offset (mV)  |
++===============================================+====================+
+| ``sae`` on the track right of centre          | no resolve, 80-90  |
++-----------------------------------------------+--------------------+
+| ``sae`` on the centre track                   | 52 to 61           |
++-----------------------------------------------+--------------------+
+| ``bl_n`` track as long as ``bl`` beside tail  | 30.2               |
++-----------------------------------------------+--------------------+
+
+The last 30 mV come from the latch-node wiring alone. With every wire
+capacitor of ``sl`` and ``sl_n`` removed from the extracted netlist the
+offset falls to 0.9 mV, while removing the bitlines' wire capacitors leaves
+29.6 mV. ``sl`` carries about 0.4 fF more than ``sl_n`` (11.25 fF against
+10.89 fF on port B), mostly to ``vss`` (3.41 fF against 2.76 fF), and 0.36 fF
+added to ``sl_n`` alone brings the offset down to 21 mV. The latch routes
+are mirror images by track, not by shape, so the channel routes and strip
+extensions of the two nodes differ in length.
+
+The fix still to be made is a latch block whose ``sl`` and ``sl_n`` routes
+are mirror images of each other, and less load on both nodes. Each node
+still carries about 4.4 fF to the NAND output beside it (``up_n`` or
+``dn_n``), which slows the decision at every corner. Until then the
+column_offset row fails.

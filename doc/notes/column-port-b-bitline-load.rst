@@ -1,15 +1,29 @@
-Port B bitlines carry twice their estimated load
-================================================
+Bitline load inside the drawn column
+====================================
 
-Port B's bitlines cross the write driver and port A's amplifier on Metal5,
-between the Metal5 supply lines. The extracted column gives each of them
-about 33 fF (``blb`` 16.3 fF to ``vss``, ``blb_n`` 16.7 fF to ``vdd`` and
-15.1 fF between the two), while port A's bitlines carry about 10 fF
-(``signoff extract signoff/column.toml rf_column_periphery``). The slice
-was sized for 12 fF to 15 fF on every bitline, so port B would read more
-slowly than port A once the extracted column is used in the slice.
+In the first drawn column, port B's bitlines crossed the write driver and
+port A's amplifier on Metal5 between the Metal5 supply lines and carried
+about 33 fF each, against the 12 fF to 15 fF on which the slice was sized.
 
-The pass-through should run on a layer and at a pitch that keep it at
-least 0.5 um from the supply lines and from each other, or the port B
-amplifier should move above port A's so that no bitline crosses another
-block. The slice benches have not been run on the extracted column yet.
+The redraw puts port B's amplifier directly under the precharges, so port B's
+bitlines cross no other block. Port A's bitlines cross port B's amplifier and
+the data latch on Metal4, one at each edge of the column (x = 0.2 um and
+x = 2.8 um), because at the 0.21 um Metal4 space the pair coupled 18 fF.
+The extracted column (``signoff extract signoff/column.toml
+rf_column_periphery``) gives these wiring loads.
+
++---------+-----------------+----------------------------------+
+| Bitline | Wiring (fF)     | Of which to its partner (fF)     |
++=========+=================+==================================+
+| bla     | 14.7            | 5.5                              |
++---------+-----------------+----------------------------------+
+| bla_n   | 18.3            | 5.5                              |
++---------+-----------------+----------------------------------+
+| blb     | 5.1             | 2.0                              |
++---------+-----------------+----------------------------------+
+| blb_n   | 5.8             | 2.0                              |
++---------+-----------------+----------------------------------+
+
+Port A is still above the estimate, because its bitlines run about 60 um
+down the column. A shorter amplifier and write driver would shorten the
+pass-through, and the slice benches have not yet been run on this column.

@@ -1,0 +1,27 @@
+Layout failures met while redrawing the column
+==============================================
+
+Each of these showed in ``signoff run signoff/column.toml --only drc,lvs``
+while the column was redrawn.
+
+Magic joined two bitlines through their vias. Port A's bitlines rose to
+Metal4 through via stacks 0.41 um apart, so the Via2 and Via3 cuts of the
+two nets were exactly at the 0.22 um minimum space. KLayout saw two nets, but
+Magic merges cuts at that space into one contact and LVS reported ``the ports
+bla and bla_n are shorted``. The stacks are now 0.48 um apart or more, and
+the pass-through lines sit at the two edges of the column.
+
+Identical device cells vanished. The script measured each kit cell in a
+throwaway variant and deleted it, but the kit library hands back the same
+variant for equal parameters, so deleting it removed every instance already
+placed with those sizes (36 instances instead of 73). The measuring variant
+is now kept.
+
+A well tie among the amplifier's PMOS rows became P+. Its Activ lay inside
+the region's pSD, which gave a ``pnpmpa`` device in LVS and NW.c errors. The
+pSD is now drawn in two parts around the tie row. The same tie first reached
+the rest of ``vdd_sa`` only through the well, which LVS refuses, so it has its
+own stack up to the Metal5 supply line.
+
+The amplifiers' PMOS rows reached 20 um from their only well tie (LU.a), so a
+second tie row sits between the ``dn_n`` inverter and the bus driver.
