@@ -533,7 +533,7 @@ def sense_amp(port, y_top):
     dn_p.to(1, "l", "down", far=True)
     b.places["sae_d"] = GRID[4]
     reset.to(3, "l", "up")
-    b.places["vdd"] = GRID[0]
+    b.places["vdd"] = GRID[2]
     reset.wire(0)
     reset.wire(4)
     reset.wire(2)
@@ -542,11 +542,21 @@ def sense_amp(port, y_top):
     b.places.update(SA_DRIVER)
 
     # Sense-enable buffer PMOS
-    buffer_d = b.below(["xbufp2"], ["vdd", "sae_d"], gap=DOUBLE)
+    buffer_d = b.below(["xbufp2"], ["sae_d", "vdd"], gap=DOUBLE)
     reset.to(1, "r", "down", far=True, join=[2])
     reset.to(0, "l", "down", lane=1)
     buffer_d.wire(0)
     buffer_d.wire(1)
+    buffer_d.wire(1, x=GRID[2])
+    via(1, GRID[2], buffer_d.strip(1), b.net("vdd"), below="h", above="v")
+    b.touch("vdd", buffer_d.strip(1), GRID[2])
+
+    # Give both latch tracks the same ends
+    top = max(b.spans[("sl", GRID[6])][1], b.spans[("sl_n", GRID[0])][1])
+    bottom = min(b.spans[("sl", GRID[6])][0], b.spans[("sl_n", GRID[0])][0])
+    for net, x in (("sl", GRID[6]), ("sl_n", GRID[0])):
+        b.touch(net, top, x)
+        b.touch(net, bottom, x)
     buffer_s = b.below(["xbufp1"], ["vdd", "sae_n"])
     buffer_d.to(0, "l", "down")
     buffer_s.wire(0)
