@@ -464,8 +464,12 @@ def sense_amp(port, y_top):
     # Completion gate NMOS, both stacks in one row
     done_n = b.below(["xdonen2", "xdonen1", "xdonen3", "xdonen4"], ["vss", "done1", "done", "done2", "vss"],
                      gap=DOUBLE)
-    b.sae_y = tail.to(0, "r", "down")[1]
-    done_n.to(3, "r", "up")
+    left = tail.gate(0, "l", "down")
+    right = tail.gate(0, "r", "down")
+    b.route(right, "sae")
+    m1_run(left[0] - 0.13, right[0] + 0.13, left[1], b.net("sae"))
+    b.sae_y = right[1]
+    done_n.to(3, "r", "up", far=True)
     done_n.to(2, "l", "up", far=True)
     done_n.to(0, "l", "down")
     done_n.to(1, "r", "down", far=True)
@@ -543,8 +547,8 @@ def sense_amp(port, y_top):
 
     # Sense-enable buffer PMOS
     buffer_d = b.below(["xbufp2"], ["sae_d", "vdd"], gap=DOUBLE)
-    reset.to(1, "r", "down", far=True, join=[2])
-    reset.to(0, "l", "down", lane=1)
+    reset.to(1, "r", "down", far=True, join=[2], lane=1)
+    reset.to(0, "l", "down")
     buffer_d.wire(0)
     buffer_d.wire(1)
     buffer_d.wire(1, x=GRID[2])
