@@ -40,14 +40,16 @@ placed = []
 
 
 # Read device sizes from the schematic
-def read_schematic(name):
+def read_schematic(name, folder=os.path.join(ROOT, "cells")):
     devices = {}
-    with open(os.path.join(ROOT, "cells", name + ".spice")) as deck:
+    with open(os.path.join(folder, name + ".spice")) as deck:
         for line in deck:
             words = line.split()
             if not words or not words[0].lower().startswith("x") or "sg13_lv" not in line:
                 continue
-            values = dict(re.findall(r"(\w+)=([\w.]+)", line))
+            values = dict(re.findall(r"(\w+)=([\w.+-]+)", line))
+            if len(words) < 6 or "w" not in values or "l" not in values:
+                raise ValueError("%s: device line without nets, w or l: %s" % (name, line.strip()))
             devices[words[0].lower()] = {
                 "nets": words[1:5], "kind": "pmos" if "pmos" in words[5] else "nmos",
                 "w": to_um(values["w"]), "l": to_um(values["l"]), "ng": int(values.get("ng", 1)),
@@ -62,7 +64,11 @@ def to_um(text):
     return round(float(text) * 1e6, 4)
 
 
-SCHEMATIC = {name: read_schematic(name) for name in ("rf_precharge", "rf_sense_amp", "rf_write_driver")}
+def read_cells(folder):
+    return {name: read_schematic(name, folder) for name in ("rf_precharge", "rf_sense_amp", "rf_write_driver")}
+
+
+SCHEMATIC = read_cells(os.path.join(ROOT, "cells"))
 
 
 def snap(value):
@@ -353,7 +359,7 @@ def supply_stack(x, y, net, x_line=None):
         left, right = (left, left + 0.6) if left < CENTRE else (right - 0.6, right)
     box("m3", left, y - 0.12, right, y + 0.12, net)
     via(3, x_line, y, net, below=None, above=None)
-    pad(4, x_line, y, net)
+    box("m4", x_line - 0.1, y - 0.36, x_line + 0.1, y + 0.36, net)
     via(4, x_line, y, net, below=None, above="v")
 
 
@@ -644,8 +650,8 @@ def sense_amp(port, y_top):
 # Write driver tracks, the data latch above and the bitline stacks below
 WD_LATCH = {"vss": GRID[0], "vdd": GRID[0], "lat_open_n": GRID[1], "store_n": GRID[2], "data": GRID[3],
             "data_n": GRID[4], "din": GRID[5], "lat_open": GRID[6]}
-WD_DRIVE = {"bl": GRID[0], "bl_n": GRID[1], "we_n": GRID[2], "data": GRID[3], "data_n": GRID[4],
-            "we_en": GRID[5], "vdd": GRID[6], "vss": GRID[6], "tail": GRID[2]}
+WD_DRIVE = {"we_n": GRID[2], "data": GRID[3], "data_n": GRID[4],
+            "we_en": GRID[5], "vdd": GRID[1], "vss": GRID[1], "tail": GRID[2]}
 
 
 def write_driver(y_top):
@@ -720,8 +726,9 @@ def write_driver(y_top):
     b.places.update({"we_n": GRID[2], "we_en": GRID[5]})
     enable_p.to(0, "r", "down")
     enable_p.wire(0)
-    b.places["vdd"] = GRID[6]
+    b.places["vdd"] = GRID[1]
     enable_p.wire(0)
+    box("m1", GRID[0] - 0.145, enable_p.strip(0) - 0.105, GRID[1] + 0.145, enable_p.strip(0) + 0.105, b.net("vdd"))
     enable_p.wire(1)
     b.places.update(WD_DRIVE)
 
@@ -731,11 +738,11 @@ def write_driver(y_top):
     hold.to(1, "r", "down", far=True)
     hold.to(2, "l", "up", far=True, shift=-0.1)
     hold.to(0, "l", "down")
-    for k in (0, 2, 4):
-        hold.wire(k)
+    edge_stack(hold, 0, PASS["bla"])
+    hold.wire(2)
+    edge_stack(hold, 4, PASS["bla_n"])
     hold.pad_strip(1)
     hold.pad_strip(3)
-    b.drop_y = hold.y1 + 0.26
     well(p_top, invert_p.y1, hold.y0)
 
     # Write-enable inverter NMOS
@@ -749,9 +756,9 @@ def write_driver(y_top):
     pull = b.below(["xdrvn", "xdrv"], ["bl_n", "tail", "bl"], gap=DOUBLE)
     pull.to(0, "l", "down")
     pull.to(1, "r", "up")
-    pull.wire(0)
+    edge_stack(pull, 0, PASS["bla_n"])
     pull.wire(1)
-    pull.wire(2)
+    edge_stack(pull, 2, PASS["bla"])
     enable = b.below(["xwe"], ["vss", "tail"])
     enable.to(0, "r", "up")
     enable.wire(0)
@@ -773,6 +780,15 @@ def jog(net, x_from, x_to, y, metal="m3"):
     via(2, x_from, y, net, below="v", above=None)
     via(2, x_to, y, net, below="v", above=None)
     box(metal, min(x_from, x_to) - 0.145, y - 0.12, max(x_from, x_to) + 0.145, y + 0.12, net)
+
+
+def edge_stack(row, k, x):
+    """Strip k out to a bitline on Metal4 at the column edge."""
+    net, y = row.block.net(row.nets[k]), row.strip(k)
+    row.wire(k, x=x)
+    via(1, x, y, net, below="h", above="v")
+    box("m2", x - 0.1, y - 0.36, x + 0.1, y + 0.36, net)
+    stack(x, y, 2, 4, net)
 
 
 def pass_over(net, x_m2, x_m4, y):
@@ -799,11 +815,11 @@ def column():
 
     # Array ground track down to its supply line
     track(TRACK["vss"], top_y - 0.6, top_y, "vss")
-    stack(TRACK["vss"], top_y - 0.36, 2, 5, "vss")
+    supply_stack(TRACK["vss"], top_y - 0.36, "vss")
 
     # Port A bitlines up to Metal4 over port B's amplifier
     sa_top = pre_b.rows[-1].y0 - 2.8
-    lift_y = sa_top + 2.1
+    lift_y = pre_a.rows[-1].y0 - 0.5
     track(TRACK["bla"], lift_y, top_y, "bla")
     box("m2", PASS["bla"] - 0.1, lift_y - 0.36, TRACK["bla"] + 0.1, lift_y + 0.36, "bla")
     stack(PASS["bla"], lift_y, 2, 4, "bla")
@@ -820,16 +836,8 @@ def column():
     amp_b.touch("bl", sa_top + 0.7)
     amp_b.draw()
 
-    # Write driver, port A's bitlines dropping back to Metal2 at its hold stacks
+    # Write driver, port A's bitlines on Metal4 at the edges with stacks down to its strips
     driver = write_driver(amp_b.bottom - 0.6)
-    for net, x in (("bla", WD_DRIVE["bl"]), ("bla_n", WD_DRIVE["bl_n"])):
-        y = driver.drop_y
-        box("m4", PASS[net] - 0.1, y - 0.145, PASS[net] + 0.1, lift_y + 0.145, net)
-        if net == "bla":
-            stack(PASS[net], y, 2, 4, net)
-        else:
-            pass_over(net, x, PASS[net], y)
-        driver.touch(net[:2] + net[3:], y)
     driver.draw()
     control("lat_open", driver.lat_open_y)
     lift(driver.x("lat_open"), driver.lat_open_y, "lat_open")
@@ -841,13 +849,12 @@ def column():
     # Port A amplifier
     sa_a_top = driver.bottom - 1.4
     amp_a = sense_amp("a", sa_a_top)
-    jog("bla", WD_DRIVE["bl"], SA_TOP["bl"], sa_a_top + 0.8)
-    driver_low = driver.spans[("bl", WD_DRIVE["bl"])][0]
-    track(WD_DRIVE["bl"], sa_a_top + 0.8, driver_low, "bla")
-    amp_a.touch("bl", sa_a_top + 0.8)
-    jog("bla_n", WD_DRIVE["bl_n"], SA_TOP["bl_n"], sa_a_top + 0.3)
-    amp_a.touch("bl_n", sa_a_top + 0.3)
-    track(WD_DRIVE["bl_n"], sa_a_top + 0.3, driver.spans[("bl_n", WD_DRIVE["bl_n"])][0], "bla_n")
+    for net, local, y in (("bla", "bl", sa_a_top + 1.1), ("bla_n", "bl_n", sa_a_top + 0.6)):
+        box("m4", PASS[net] - 0.1, y - 0.145, PASS[net] + 0.1, lift_y + 0.145, net)
+        stack(PASS[net], y, 2, 4, net)
+        box("m2", PASS[net] - 0.1, y - 0.36, PASS[net] + 0.1, y + 0.36, net)
+        jog(net, PASS[net], SA_TOP[local], y)
+        amp_a.touch(local, y)
     amp_a.draw()
 
     # Sense enables, bus outputs and latch nodes
