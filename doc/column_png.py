@@ -9,7 +9,7 @@ LAYERS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech
 
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/rf_column_periphery.gds"
 png = sys.argv[2] if len(sys.argv) > 2 else "doc/rf_column_periphery.png"
-scale = float(sys.argv[3]) if len(sys.argv) > 3 else 12.0
+scale = float(sys.argv[3]) if len(sys.argv) > 3 else 8.0
 
 # Load the layout with the kit's layer colours
 if not os.path.exists(gds):
