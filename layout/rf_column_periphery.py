@@ -315,7 +315,7 @@ class Block:
                 track(x, low, high, self.net(net))
 
 
-# Taps, wells and supplies
+# Draw taps, wells and supplies
 def substrate_rail(y, net="vss"):
     tap = layout.create_cell("ptap1", "SG13_dev", {"w": "2.6u", "l": "0.3u"})
     top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(0.2, y - 0.15)))
@@ -388,7 +388,7 @@ def stack(x, y, low, high, net):
     patch("m%d" % high, x, y, "v", net, side=0.005)
 
 
-# Bitline precharge and equalizer of one port
+# Draw the precharge and equalizer of one port
 def precharge(port, y_top):
     bl, bl_n = "bl" + port, "bl" + port + "_n"
     block = Block("rf_precharge", "xpre_%s_" % port,
@@ -415,7 +415,7 @@ def precharge(port, y_top):
     return block
 
 
-# Sense amplifier tracks, the latch nodes outermost with quiet tracks beside them
+# Place the amplifier's tracks, latch nodes outermost and switching lines in the centre
 SA_TOP = {"sl_n": GRID[0], "bl_n": GRID[2], "tail": GRID[3], "sae": GRID[3], "bl": GRID[4], "sl": GRID[6]}
 SA_GATES = {"sl_n": GRID[0], "up_n": GRID[1], "done": GRID[2], "vss": GRID[4], "sae": GRID[3], "dn_n": GRID[5], "sl": GRID[6]}
 SA_PMOS = {"sl_n": GRID[0], "up_n": GRID[1], "done": GRID[2], "vdd": GRID[4], "sae": GRID[3], "dn_n": GRID[5], "sl": GRID[6]}
@@ -433,7 +433,7 @@ def sense_amp(port, y_top):
                "dout": "dout_" + port, "vdd": "vdd_sa", "vss": "vss"}, dict(SA_TOP))
     rails = []
 
-    # Latch NMOS, input pair and latch NMOS, each half a turn from its partner
+    # Place latch NMOS, input pair and latch NMOS, each half a turn from its partner
     latch_n = b.row(["xlatnn", "dummy"], ["src_n", "sl_n", "sl_n"], y_top)
     input_n = b.below(["xinn", "dummy"], ["tail", "src_n", "src_n"])
     input_p = b.below(["dummy", "xin"], ["src", "src", "tail"], gap=PAIR_GAP)
@@ -461,13 +461,13 @@ def sense_amp(port, y_top):
     via(1, b.x("tail"), tail_y, b.net("tail"), below=None, above="v")
     b.touch("tail", tail_y)
 
-    # Tail on sae
+    # Place the tail, its gate out on both sides
     tail = b.below(["xtail"], ["vss", "tail"])
     tail.wire(1)
     b.places.update(SA_GATES)
     tail.wire(0)
 
-    # Completion gate NMOS, both stacks in one row
+    # Place both completion-gate NMOS stacks in one row
     done_n = b.below(["xdonen2", "xdonen1", "xdonen3", "xdonen4"], ["vss", "done1", "done", "done2", "vss"],
                      gap=DOUBLE)
     left = tail.gate(0, "l", "down")
@@ -484,7 +484,7 @@ def sense_amp(port, y_top):
     done_n.pad_strip(1)
     done_n.pad_strip(3)
 
-    # Output NAND NMOS stacks
+    # Place the output NAND NMOS stacks
     up_n = b.below(["xupn1", "xupn2", "xupn3"], ["up_n", "up1", "up2", "vss"])
     dn_n = b.below(["xdnn3", "xdnn2", "xdnn1"], ["vss", "dn2", "dn1", "dn_n"], gap=DOUBLE)
     up_n.to(1, "l", "up", far=True)
@@ -502,7 +502,7 @@ def sense_amp(port, y_top):
     dn_n.pad_strip(1)
     dn_n.pad_strip(2)
 
-    # Taps between the NMOS and PMOS rows
+    # Tie substrate and well between the NMOS and PMOS rows
     vss_rail, vdd_rail, p_top = tap_pair(dn_n.y0, "vdd_sa")
     b.places.update(SA_PMOS)
     for net, y in (("vss", vss_rail), ("vdd", vdd_rail)):
@@ -510,7 +510,7 @@ def sense_amp(port, y_top):
         b.touch(net, y)
         rails.append((net, b.x(net), y))
 
-    # Latch PMOS pair between dummies
+    # Place the latch PMOS pair between dummies
     latch = b.row(["dummy", "xlatp", "xlatpn", "dummy"], ["sl", "sl", "vdd", "sl_n", "sl_n"], p_top - CHANNEL)
     latch.to(1, "l", "up", far=True)
     latch.tie(3, "r", "up")
@@ -519,14 +519,14 @@ def sense_amp(port, y_top):
     for k in range(5):
         latch.wire(k)
 
-    # Completion gate PMOS
+    # Place the completion-gate PMOS
     done_p = b.below(["xdonep", "xdonepn"], ["done", "vdd", "done"])
     done_p.to(1, "l", "down", far=True)
     done_p.to(0, "r", "down")
     for k in range(3):
         done_p.wire(k)
 
-    # Output NAND PMOS, sharing a double channel
+    # Place the output NAND PMOS around a triple channel
     up_p = b.below(["xupp3", "xupp2", "xupp1"], ["up_n", "vdd", "up_n", "vdd"])
     dn_p = b.below(["xdnp3", "xdnp2", "xdnp1"], ["dn_n", "vdd", "dn_n", "vdd"], gap=TRIPLE)
     up_p.to(0, "l", "down", shift=0.09)
@@ -537,7 +537,7 @@ def sense_amp(port, y_top):
         up_p.wire(k)
         dn_p.wire(k)
 
-    # Latch reset, two stacks sharing the supply strip
+    # Place the latch reset, two stacks sharing one supply strip
     reset = b.below(["xpres2", "xpres1", "xpresn1", "xpresn2"], ["sl", "pre", "vdd", "pre_n", "sl_n"], gap=DOUBLE)
     dn_p.to(0, "r", "down")
     dn_p.to(1, "l", "down", far=True)
@@ -551,7 +551,7 @@ def sense_amp(port, y_top):
     reset.pad_strip(3)
     b.places.update(SA_DRIVER)
 
-    # Sense-enable buffer PMOS
+    # Place the sense-enable buffer PMOS
     buffer_d = b.below(["xbufp2"], ["sae_d", "vdd"], gap=DOUBLE)
     reset.to(1, "r", "down", far=True, join=[2], lane=1)
     reset.to(0, "l", "down")
@@ -572,7 +572,7 @@ def sense_amp(port, y_top):
     buffer_s.wire(0)
     buffer_s.wire(1)
 
-    # Inverter of dn_n and the bus driver PMOS
+    # Place the dn_n inverter PMOS, a well tie and the bus driver PMOS
     invert_p = b.below(["xdnip"], ["vdd", "dn"])
     buffer_s.to(0, "r", "down")
     invert_p.wire(0)
@@ -590,7 +590,7 @@ def sense_amp(port, y_top):
     drive_p.wire(0)
     drive_p.wire(1)
 
-    # Bus keeper PMOS, keep_n on a Metal1 line at the edge
+    # Place the keeper PMOS, keep_n on a Metal1 line at the edge
     keep_p = b.below(["xkeepp1", "xkeepp2"], ["keep_n", "vdd", "dout"])
     keep_x = 2.62
     keep_top = keep_p.gate(1, "r", "up")
@@ -600,7 +600,7 @@ def sense_amp(port, y_top):
     keep_p.wire(2)
     well(p_top, latch.y1, keep_p.y0, tie_top)
 
-    # Bus keeper NMOS
+    # Place the keeper NMOS
     keep_n = b.below(["xkeepn1", "xkeepn1b", "xkeepn2s", "xkeepn2"], ["keep_n", "keepm", "vss", "keepg", "dout"],
                      gap=TRANSITION)
     keep_p.to(0, "l", "down")
@@ -613,7 +613,7 @@ def sense_amp(port, y_top):
     keep_n.pad_strip(1)
     keep_n.pad_strip(3)
 
-    # Bus driver NMOS stack
+    # Place the bus driver NMOS stack
     drive_n = b.below(["xdrvs", "xdrvn"], ["vss", "drvn", "dout"], gap=DOUBLE)
     keep_n.to(0, "l", "down", join=[1], shift=0.09)
     keep_n.to(2, "l", "down", far=True, lane=1)
@@ -622,14 +622,14 @@ def sense_amp(port, y_top):
     drive_n.wire(2)
     drive_n.pad_strip(1)
 
-    # Inverter of dn_n
+    # Place the dn_n inverter NMOS
     invert_n = b.below(["xdnin"], ["vss", "dn"])
     drive_n.to(0, "l", "down")
     invert_n.to(0, "r", "down")
     invert_n.wire(0)
     invert_n.wire(1)
 
-    # Sense-enable buffer NMOS
+    # Place the sense-enable buffer NMOS
     buffer_n = b.below(["xbufn2", "xbufn1b", "xbufn1"], ["sae_d", "vss", "bufn", "sae_n"], gap=DOUBLE)
     buffer_n.to(2, "l", "up", join=[1], lane=0)
     buffer_n.to(0, "r", "down")
@@ -647,7 +647,7 @@ def sense_amp(port, y_top):
     return b
 
 
-# Write driver tracks, the data latch above and the bitline stacks below
+# Place the write driver's tracks, data latch above and bitline stacks below
 WD_LATCH = {"vss": GRID[0], "vdd": GRID[0], "lat_open_n": GRID[1], "store_n": GRID[2], "data": GRID[3],
             "data_n": GRID[4], "din": GRID[5], "lat_open": GRID[6]}
 WD_DRIVE = {"we_n": GRID[2], "data": GRID[3], "data_n": GRID[4],
@@ -661,7 +661,7 @@ def write_driver(y_top):
                "vdd": "vdd_wd", "vss": "vss"}, dict(WD_LATCH))
     rails = []
 
-    # Data latch NMOS
+    # Place the data latch NMOS
     clock_n = b.row(["xclkn"], ["vss", "lat_open_n"], y_top)
     clock_n.to(0, "r", "up")
     clock_n.wire(0)
@@ -687,14 +687,14 @@ def write_driver(y_top):
     invert_n.wire(0)
     invert_n.wire(1)
 
-    # Taps between the latch NMOS and PMOS
+    # Tie substrate and well between the latch NMOS and PMOS
     vss_rail, vdd_rail, p_top = tap_pair(invert_n.y0, "vdd_wd")
     for net, y in (("vss", vss_rail), ("vdd", vdd_rail)):
         rail_to_track(b.x(net), y, b.net(net))
         b.touch(net, y)
         rails.append((net, b.x(net), y))
 
-    # Data latch PMOS
+    # Place the data latch PMOS
     invert_p = b.row(["xdatp"], ["vdd", "data_n"], p_top - CHANNEL)
     invert_p.to(0, "r", "up")
     invert_p.wire(0)
@@ -721,7 +721,7 @@ def write_driver(y_top):
     clock_p.wire(1)
     b.lat_open_y = clock_p.y0 - CHANNEL / 2
 
-    # Write-enable inverter PMOS, its supply strip across to the hold stacks
+    # Place the write-enable inverter PMOS, its supply strip across to the hold stacks
     enable_p = b.below(["xwenp"], ["vdd", "we_n"], gap=DOUBLE)
     b.places.update({"we_n": GRID[2], "we_en": GRID[5]})
     enable_p.to(0, "r", "down")
@@ -732,7 +732,7 @@ def write_driver(y_top):
     enable_p.wire(1)
     b.places.update(WD_DRIVE)
 
-    # Hold stacks on both bitlines
+    # Place the hold stacks on both bitlines
     hold = b.below(["xholdw", "xholdd", "xholddn", "xholdwn"], ["bl", "hold", "vdd", "hold_n", "bl_n"], gap=DOUBLE)
     hold.to(3, "l", "up", lane=1)
     hold.to(1, "r", "down", far=True)
@@ -745,14 +745,14 @@ def write_driver(y_top):
     hold.pad_strip(3)
     well(p_top, invert_p.y1, hold.y0)
 
-    # Write-enable inverter NMOS
+    # Place the write-enable inverter NMOS
     enable_n = b.below(["xwenn"], ["vss", "we_n"], gap=TRANSITION)
     enable_n.to(0, "r", "down")
     enable_n.wire(0)
     enable_n.wire(1)
     b.we_y = enable_n.y0 - CHANNEL / 2
 
-    # Pull-downs and their shared enable
+    # Place the pull-downs and their shared enable
     pull = b.below(["xdrvn", "xdrv"], ["bl_n", "tail", "bl"], gap=DOUBLE)
     pull.to(0, "l", "down")
     pull.to(1, "r", "up")
@@ -799,7 +799,7 @@ def pass_over(net, x_m2, x_m4, y):
 
 
 def column():
-    # Well tie and the precharges of both ports, next to the array
+    # Place the well tie and both precharges next to the array
     top_y = 0.0
     tap_y = well_rail(top_y - 0.4, "vdd")
     pre_a = precharge("a", tap_y - 0.3 - 0.04 - CHANNEL)
@@ -813,11 +813,11 @@ def column():
         block.draw()
     supply_stack(TRACK["vdd"], tap_y, "vdd")
 
-    # Array ground track down to its supply line
+    # Take the array's ground track down to its supply line
     track(TRACK["vss"], top_y - 0.6, top_y, "vss")
     supply_stack(TRACK["vss"], top_y - 0.36, "vss")
 
-    # Port A bitlines up to Metal4 over port B's amplifier
+    # Lift port A's bitlines to Metal4 at the column edges
     sa_top = pre_b.rows[-1].y0 - 2.8
     lift_y = pre_a.rows[-1].y0 - 0.5
     track(TRACK["bla"], lift_y, top_y, "bla")
@@ -826,7 +826,7 @@ def column():
     track(TRACK["bla_n"], lift_y, top_y, "bla_n")
     pass_over("bla_n", TRACK["bla_n"], PASS["bla_n"], lift_y)
 
-    # Port B amplifier, its bitlines jogged onto the amplifier's tracks
+    # Place port B's amplifier and jog its bitlines onto its tracks
     amp_b = sense_amp("b", sa_top)
     jog("blb_n", TRACK["blb_n"], SA_TOP["bl_n"], sa_top + 1.3)
     track(TRACK["blb_n"], sa_top + 1.3, top_y, "blb_n")
@@ -836,7 +836,7 @@ def column():
     amp_b.touch("bl", sa_top + 0.7)
     amp_b.draw()
 
-    # Write driver, port A's bitlines on Metal4 at the edges with stacks down to its strips
+    # Place the write driver under port A's Metal4 bitlines
     driver = write_driver(amp_b.bottom - 0.6)
     driver.draw()
     control("lat_open", driver.lat_open_y)
@@ -846,7 +846,7 @@ def column():
     low, high = driver.spans[("din", WD_LATCH["din"])]
     label("din", "m2", WD_LATCH["din"], (low + high) / 2)
 
-    # Port A amplifier
+    # Place port A's amplifier and bring its bitlines down
     sa_a_top = driver.bottom - 1.4
     amp_a = sense_amp("a", sa_a_top)
     for net, local, y in (("bla", "bl", sa_a_top + 1.1), ("bla_n", "bl_n", sa_a_top + 0.6)):
@@ -857,7 +857,7 @@ def column():
         amp_a.touch(local, y)
     amp_a.draw()
 
-    # Sense enables, bus outputs and latch nodes
+    # Label sense enables, bus outputs and latch nodes
     for amp, port in ((amp_a, "a"), (amp_b, "b")):
         control("sae_" + port, amp.sae_y)
         lift(SA_TOP["sae"], amp.sae_y, "sae_" + port)
@@ -867,7 +867,7 @@ def column():
             low, high = amp.spans[(net, amp.places_of[net])]
             label("xsa_%s_%s" % (port, net), "m2", amp.places_of[net], (low + high) / 2)
 
-    # Supply lines along the column
+    # Run the supply lines along the column
     bottom = amp_a.bottom
     for block in (amp_b, driver, amp_a):
         for net, x, y in block.rails:
