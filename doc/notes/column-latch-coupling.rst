@@ -9,7 +9,7 @@ and tristate stacks hung 15 um to 30 um below the latch.
 The redraw places the latch, the completion gate and both output NAND stacks
 in one block of rows, with the latch nodes on the two outer tracks
 (x = 0.27 um and 2.73 um). The first extracted redraw still had a large
-systematic offset, and each step below was measured with ``signoff sim
+systematic offset. Each step below was measured with ``signoff sim
 signoff/column.toml column_offset --corner tt``.
 
 +---------------------------------------------------------+-------------------+
@@ -32,10 +32,10 @@ from a copy of the extracted netlist. Without the wiring of ``sl`` and
 ``sl_n`` the offset was 0.9 mV, and without only their coupling to ``sae``
 it was 5 mV, although ``sae`` then carried just 0.42 fF to ``sl`` against
 0.27 fF to ``sl_n``. The rising sense enable is the one edge that arrives
-while the latch decides, so a few tenths of a femtofarad matter more than
-the static load. Two Metal1 runs of ``sae`` lay along ``sl`` alone, one under
-the reset stack's ``sl`` strip and one above the completion gate's ``sl``
-contact. Both now reach the two nodes alike (0.25 fF and 0.29 fF).
+while the latch decides, so a few tenths of a femtofarad on it matter more
+than the static load. Two Metal1 runs of ``sae`` lay along ``sl`` alone, one
+under the reset stack's ``sl`` strip and one above the completion gate's
+``sl`` contact. Both now reach the two nodes alike (0.25 fF and 0.29 fF).
 
 The supply lines stay on Metal5 at x = 1.25 um to 2.75 um. Moving them
 0.4 um to the left took 0.6 fF off ``bla_n`` but moved port A's offset to

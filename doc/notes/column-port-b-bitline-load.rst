@@ -27,5 +27,5 @@ signoff/column.toml rf_column_periphery``) gives these wiring loads.
 +---------+-------------+---------------------------+
 
 ``bla_n`` is at the top of the range because its Metal4 line runs under the
-``vdd`` supply line for about 150 um. Port A reads more slowly than port B
+``vdd`` supply line for about 90 um. Port A reads more slowly than port B
 for that reason, and the slice benches have not yet been run on this column.
