@@ -19,11 +19,11 @@ check-generated: generated
 	git diff --exit-code -- netlist benches/stim
 
 # the slice's pattern bench at one corner, printing its figures
-sim:
+sim: layout
 	signoff sim signoff/regfile.toml pattern --corner $(CORNER)
 
 # any one bench at one corner: make bench BENCH=access CORNER=sf
-bench:
+bench: layout
 	signoff sim signoff/regfile.toml $(BENCH) --corner $(CORNER)
 
 measure-tests:
@@ -38,7 +38,7 @@ layout:
 layout-png: layout
 	$(PYTHON) doc/column_png.py build/gds/rf_column_periphery.gds doc/rf_column_periphery.png
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -48,7 +48,7 @@ test: check-generated measure-tests layout signoff
 
 # each block's shortest bench at the crossings of the specified ranges, outside CI
 CROSSINGS := ff_hot_low,ss_passives_bcs,ff_passives_wcs
-crossings:
+crossings: layout
 	signoff sim crossings/regfile.toml access leakage snm --corner $(CROSSINGS)
 	signoff sim crossings/column.toml column_offset --corner $(CROSSINGS)
 

@@ -22,6 +22,8 @@ fwrite vmacro 0 vwd 7
 .save v(clk) v(xslice.sae_b) v(vbench) v(vmacro)
 + v(a_dout0) v(a_dout1) v(a_dout2) v(a_dout3) v(b_dout0) v(b_dout1) v(b_dout2) v(b_dout3)
 
+* reltol=1e-3 moved no figure of this bench by 2% at tt or ss, and runs in half the time
+.option reltol=1e-3 klu
 .control
 * find port B's sense-enable time in the first cycle, with a clean supply
 tran 20p 14n

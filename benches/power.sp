@@ -8,6 +8,7 @@ vsa vdd_sa 0 {vdd}
 vwd vdd_wd 0 {vdd}
 
 .save i(vrow) i(vcol) i(vsa) i(vwd) v(clk)
+.option klu
 .tran 50p 90n
 
 * the first two cycles settle the outputs; six whole cycles are averaged
