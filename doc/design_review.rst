@@ -29,8 +29,8 @@ First review
        as one cell with a configuration of its own of kind analog, and its
        layout key in ``regfile.toml`` so that every slice bench runs it
        extracted.
-     - Not built yet. The drawn column and its configuration are open rows of
-       ``signoff/pending``.
+     - ``signoff/column.toml`` (DRC, LVS, extraction and the offset row), and
+       every slice bench of ``signoff/regfile.toml`` on the extracted column
    * - R2
      - A sense-enable chain two stages short only makes ``sae`` earlier, so no
        binding row catches it and the model follows the faulty chain.
@@ -38,8 +38,10 @@ First review
      - The planted circuit fault is a chain one stage too long, which inverts
        ``sae`` and breaks read access on a nominal run. A fault is listed only
        after ``signoff sim`` shows the catch.
-     - Not built yet. The four planted faults are open rows of
-       ``signoff/pending``.
+     - The layout fault (input pair spaced below Act.b) and one circuit fault
+       (an unequal input pair) are faults of ``signoff/column.toml``. The
+       chain fault and the logic fault are not built yet and are open rows
+       of ``signoff/pending``.
    * - R3
      - Kit latches leak 17 to 20 nA each at ff, 1.32 V and 85 C. With 43 of
        them the rows and control alone overrun their leakage share, and data
@@ -137,17 +139,21 @@ Second review
      - A checkerboard depends only on address bit 0, so a decoder with two
        address bits shorted or swapped still read back without error.
      - misses a row
-     - The pattern also writes each word's own address and reads all 16 words
-       on both ports.
-     - pattern bench, row function_tt
+     - The pattern marches up through the checkerboard, reading each row and
+       then writing its complement, with port B reading beside it, and reads
+       every row back on both ports. The march finds every row alias and
+       stuck address bit on either port.
+     - pattern bench, row ``function_tt``, and the decoder-fault test of
+       ``tests/test_pattern.py``
    * - 4
      - The offset row takes only the sigma over seeds, so a systematic offset
        from unequal wiring in the drawn column would pass every row while the
        real margin for one data value shrinks.
      - risk
-     - The drawn column's configuration will bound the larger nominal offset
-       of both ports' amplifiers by one offset sigma.
-     - Not built yet; open row of ``signoff/pending``.
+     - The drawn column's configuration bounds the larger nominal offset of
+       both ports' extracted amplifiers at 10 mV at every corner.
+     - ``signoff/column.toml``, row ``column_offset``, and its planted fault
+       of an unequal input pair
    * - 5
      - Once ``rf_ctrl`` is synthesised and routed, its clock tree and port
        buffers delay the latches' closing against the clock generator's word
