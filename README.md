@@ -2,7 +2,7 @@
 
 phaseport-regfile is a 16-word by 32-bit dual-port register file for IHP SG13G2 at 1.2 V. Port A reads or writes one word in every clock cycle, and port B reads one word in the same cycle. It is built for the RISC-V core of an implantable medical device, so it is designed for low standby current and for reads that stay correct while the neighbouring core bounces the supply.
 
-Every column has its own current-latch sense amplifier on each port. The bitlines drive the gates of the amplifier's input pair, so the bitlines are never loaded by the latch, and a tristate inverter puts the result on the data bus. Sense enable is timed by a replica word line on each port, through an inverter chain whose slow edges are NMOS pull-downs, and the tristate is enabled only by sense enable AND a skewed completion gate.
+Every column has its own current-latch sense amplifier on each port. The bitlines drive the gates of the amplifier's input pair, so the bitlines are never loaded by the latch, and a tristate inverter puts the result on the data bus. Sense enable is timed on each port by a replica word line that discharges a replica bitline through four replica read paths, so its slow edge is an NMOS pull-down that follows the cell current over corners. The tristate is driven through two NAND3 gates of sense enable, a skewed completion gate and the latch's data node, so it turns on only once the latch has decided. The column periphery (both precharges, both amplifiers and the write driver with its data latch) is drawn pitch-matched to the 3.0 um cell and every slice bench simulates it extracted.
 
 ## Block diagram
 
@@ -70,13 +70,15 @@ The slice has 1,737 transistors (1,771 with the bench's drivers). One pattern ru
 
 ## Building and checking
 
-You need ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, so the macro is not signed off yet.
+You need ngspice, KLayout with its Python module, Magic, netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, so the macro is not signed off yet.
 
 | Command | What it does |
 |---|---|
 | `make sim` | Pattern bench of the slice at tt, printing its figures |
 | `make bench BENCH=access CORNER=sf` | Any one bench at one corner |
-| `make test` | Generated files against the generators, measurement tests, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | Draws `build/gds/rf_column_periphery.gds` and checks LU.b and the wide-metal spacing on it |
+| `make test` | Generated files against the generators, measurement tests, the layout, then `signoff run` on every configuration in `signoff/` |
+| `make crossings` | Each block's shortest bench at the crossings of the specified ranges, outside CI (see `doc/crossings.rst`) |
 | `bash .ci/run` | What CI runs: installs the tools and calls `make test`; on a clean clone with 8 cores it took 3,374 s of wall time and 22,450 s of CPU time, and ended SIGNOFF OPEN |
 
 The slice netlists in `netlist/` and the bench stimulus in `benches/stim/` are written by `netlist/gen_netlists.py` and `python3 -m rfmeas.stimulus`, and `make test` fails when the committed copies differ from what they write.
@@ -86,9 +88,11 @@ The slice netlists in `netlist/` and the bench stimulus in `benches/stim/` are w
 | Folder | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block |
+| `layout/` | KLayout script that draws the column periphery from the kit's device cells, and the check of LU.b and the wide-metal spacing |
 | `netlist/` | Column and slice netlists, typed out by a script |
-| `benches/` | ngspice decks of the seven transistor benches |
+| `benches/` | ngspice decks of the seven slice benches and the column's offset bench |
 | `rfmeas/` | Waveform measurements that the benches call as post steps |
 | `tests/` | Tests of the measurements |
-| `signoff/` | Sign-off configuration, locked limits and the list of open items |
-| `doc/` | Design review and notes on design failures |
+| `signoff/` | Sign-off configurations (the macro and the drawn column), locked limits and the list of open items |
+| `crossings/` | Configurations of the range crossings, run by `make crossings` outside CI |
+| `doc/` | Design review, CI time budget, range crossings, notes on design failures, and the layout picture with its script |
