@@ -26,11 +26,11 @@ xcwef we_en_far vss cparasitic c=7f
 xpa vdd pre_a_n_far vdd vdd sg13_lv_pmos w=70u l=0.13u ng=28
 xpb vdd pre_b_n_far vdd vdd sg13_lv_pmos w=70u l=0.13u ng=28
 
-* sense enable, 1.6u NMOS and 0.9u PMOS a column
-xsan vss sae_a vss vss sg13_lv_nmos w=44.8u l=0.13u ng=28
-xsap vdd sae_a vdd vdd sg13_lv_pmos w=25.2u l=0.13u ng=28
-xsbn vss sae_b vss vss sg13_lv_nmos w=44.8u l=0.13u ng=28
-xsbp vdd sae_b vdd vdd sg13_lv_pmos w=25.2u l=0.13u ng=28
+* sense enable, 2.9u NMOS and 1.35u PMOS an amplifier
+xsan vss sae_a vss vss sg13_lv_nmos w=81.2u l=0.13u ng=28
+xsap vdd sae_a vdd vdd sg13_lv_pmos w=37.8u l=0.13u ng=28
+xsbn vss sae_b vss vss sg13_lv_nmos w=81.2u l=0.13u ng=28
+xsbp vdd sae_b vdd vdd sg13_lv_pmos w=37.8u l=0.13u ng=28
 
 * write enable, a 1u pull-down tail and the hold inverter a column
 xwen vss we_en_far vss vss sg13_lv_nmos w=36.4u l=0.13u ng=28

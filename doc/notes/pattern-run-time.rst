@@ -21,3 +21,13 @@ so the bench's time-out is 120 minutes, three times that run, to leave room
 for the slower corners. The same runs at the other corners took 1,918 s
 (ff), 2,187 s (fs), 2,685 s (sf) and 3,415 s (ss), each with 0 errors.
 The access and bounce benches have 60 minutes.
+
+The pattern was later cut to 64 cycles: the checkerboard is written, marched
+up to its complement with a read of each row before its write and port B
+reading beside it, and read back down on both ports. The march finds every
+row alias and stuck address bit on either port (``tests/test_pattern.py``),
+so the pass of each word's own address was dropped. The bench also runs at
+reltol 1e-3 with the KLU solver, as the note on the simulator tolerance
+explains. One extracted pattern run at ss then took 593 s of CPU time with
+0 errors (``/usr/bin/time -v signoff sim signoff/regfile.toml pattern
+--corner ss``).

@@ -13,3 +13,7 @@ Every read is correct and the read access row is met at all five corners,
 so the chain is left as it is for the first cut. The
 surplus split is access time that can be recovered later by shortening the
 slow stage of the chain, with the split held above six offset sigmas at sf.
+
+The chain was later rebuilt around a replica bitline, which moved sense
+enable earlier and made its slow edge an NMOS pull-down. The note on the
+read-path repairs gives the splits that followed.
