@@ -266,6 +266,8 @@ class Block:
         self.schematic, self.prefix, self.ports = schematic, prefix, ports
         self.places = places
         self.spans = {}
+        self.points = {}
+        self.risers = {}
         self.rows = []
 
     def local(self, net):
@@ -284,6 +286,7 @@ class Block:
         key = (net, self.x(net) if x is None else x)
         low, high = self.spans.get(key, (y, y))
         self.spans[key] = (min(low, y), max(high, y))
+        self.points.setdefault(key, set()).add(round(y, 3))
 
     def route(self, contact, net, x=None):
         """Metal1 from a gate contact along its channel to a via up to the track."""
@@ -308,11 +311,39 @@ class Block:
 
     def draw(self, skip=()):
         for (net, x), (low, high) in self.spans.items():
-            if high - low < 0.43:
-                middle = (low + high) / 2
-                low, high = middle - 0.215, middle + 0.215
-            if net not in skip:
-                track(x, low, high, self.net(net))
+            if net in skip:
+                continue
+            if (net, x) in self.risers:
+                self.rise(net, x)
+                continue
+            self.track(net, x, low, high)
+
+    def track(self, net, x, low, high):
+        if high - low < 0.43:
+            middle = (low + high) / 2
+            low, high = middle - 0.215, middle + 0.215
+        track(x, low, high, self.net(net))
+
+    def rise(self, net, x):
+        """Points inside the riser's spans on Metal3, the rest and the gaps between spans on Metal2."""
+        spans = self.risers[(net, x)]
+        points = sorted(self.points[(net, x)])
+        ends = []
+        for low, high in spans:
+            inside = [y for y in points if low <= y <= high]
+            line = sorted(set(inside + [y for y in (low, high) if any(p < y for p in points) and any(p > y for p in points)]))
+            for y in line:
+                # Grow each landing pad towards the inside of the net to keep its ends where the track ended
+                reach = (0.36, 0.36) if points[0] < y < points[-1] else (0.575, 0.145) if y == points[-1] else (0.145, 0.575)
+                box("m2", x - 0.1, y - reach[0], x + 0.1, y + reach[1], self.net(net))
+                via(2, x, y, self.net(net), below=None, above="v")
+            box("m3", x - 0.1, line[0] - 0.145, x + 0.1, line[-1] + 0.145, self.net(net))
+            ends.append((line[0], line[-1]))
+        outside = [y for y in points if not any(low <= y <= high for low, high in spans)]
+        marks = sorted(outside + [y for pair in ends for y in pair])
+        for lower, upper in zip(marks, marks[1:]):
+            if not any(low <= lower and upper <= high for low, high in ends):
+                self.track(net, x, lower, upper)
 
 
 # Draw taps, wells and supplies
@@ -350,9 +381,20 @@ def well(p_top, first_top, last_bottom, tie_top=None):
         box("psd", 0.0, last_bottom - 0.18, WIDTH, tie_top - 0.6 - CHANNEL + 0.18)
 
 
-def supply_stack(x, y, net, x_line=None):
-    """From a Metal2 supply track at x up to the Metal5 supply line, jogging on Metal3."""
+def supply_stack(x, y, net, x_line=None, jog="m3"):
+    """From a Metal2 supply track at x up to the Metal5 supply line, jogging on Metal3 or Metal4."""
     x_line = SUPPLY[net] if x_line is None else x_line
+    if jog == "m4":
+        # Jog on Metal4 to leave Metal3 free for the amplifier's risers
+        via(2, x, y, net, below="v", above=None)
+        box("m3", x - 0.1, y - 0.36, x + 0.1, y + 0.36, net)
+        via(3, x, y, net, below=None, above=None)
+        left, right = min(x, x_line) - 0.145, max(x, x_line) + 0.145
+        if right - left < 0.6:
+            left, right = (left, left + 0.6) if x > x_line else (right - 0.6, right)
+        box("m4", left, y - 0.12, right, y + 0.12, net)
+        via(4, x_line, y, net, below=None, above="v")
+        return
     via(2, x, y, net, below="v", above=None)
     left, right = min(x, x_line) - 0.145, max(x, x_line) + 0.145
     if right - left < 0.6:
@@ -423,6 +465,7 @@ SA_DRIVER = {"up_n": GRID[1], "sae_n": GRID[2], "sae_d": GRID[4], "sae": GRID[3]
              "vdd": GRID[0], "dn": GRID[6], "vss": GRID[0]}
 DOUBLE = 1.0
 TRIPLE = 1.48
+ALL = 1e9
 SA_DRIVER_DOUT = GRID[1]
 
 
@@ -508,7 +551,7 @@ def sense_amp(port, y_top):
     for net, y in (("vss", vss_rail), ("vdd", vdd_rail)):
         rail_to_track(b.x(net), y, b.net(net))
         b.touch(net, y)
-        rails.append((net, b.x(net), y))
+        rails.append((net, b.x(net), y, "m4"))
 
     # Place the latch PMOS pair between dummies
     latch = b.row(["dummy", "xlatp", "xlatpn", "dummy"], ["sl", "sl", "vdd", "sl_n", "sl_n"], p_top - CHANNEL)
@@ -567,6 +610,8 @@ def sense_amp(port, y_top):
     for net, x in (("sl", GRID[6]), ("sl_n", GRID[0])):
         b.touch(net, top, x)
         b.touch(net, bottom, x)
+        # Lift the latch tracks to Metal3, dropping to Metal2 under the sense-enable line
+        b.risers[(net, x)] = [(-ALL, b.sae_y - 0.5), (b.sae_y + 0.5, ALL)]
     buffer_s = b.below(["xbufp1"], ["vdd", "sae_n"])
     buffer_d.to(0, "l", "down")
     buffer_s.wire(0)
@@ -864,14 +909,15 @@ def column():
         low, high = amp.spans[("dout", SA_DRIVER_DOUT)]
         label("dout_" + port, "m2", SA_DRIVER_DOUT, (low + high) / 2)
         for net in ("sl", "sl_n", "done"):
-            low, high = amp.spans[(net, amp.places_of[net])]
-            label("xsa_%s_%s" % (port, net), "m2", amp.places_of[net], (low + high) / 2)
+            key = (net, amp.places_of[net])
+            low, high = amp.spans[key]
+            label("xsa_%s_%s" % (port, net), "m3" if key in amp.risers else "m2", key[1], (low + high) / 2)
 
     # Run the supply lines along the column
     bottom = amp_a.bottom
     for block in (amp_b, driver, amp_a):
-        for net, x, y in block.rails:
-            supply_stack(x, y, block.net(net))
+        for net, x, y, *metal in block.rails:
+            supply_stack(x, y, block.net(net), jog=metal[0] if metal else "m3")
     for net, x in SUPPLY.items():
         box("m5", x - 0.14, bottom, x + 0.14, top_y, net)
         label(net, "m5", x, bottom + 0.3)
