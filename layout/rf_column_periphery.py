@@ -632,6 +632,9 @@ def sense_amp(port, y_top):
     invert_p.to(0, "r", "down")
     drive_p.to(0, "l", "up")
     b.places["dout"] = GRID[1]
+    # Lift dn_n below the latch and sae above the well tie, away from sae_d and done
+    b.risers[("dn_n", GRID[5])] = [(-ALL, bottom - 0.5)]
+    b.risers[("sae", GRID[3])] = [(tie_top + 0.3, b.sae_y)]
     drive_p.wire(0)
     drive_p.wire(1)
 
