@@ -41,26 +41,49 @@ The supply lines stay on Metal5 at x = 1.25 um to 2.75 um. Moving them
 0.4 um to the left took 0.6 fF off ``bla_n`` but moved port A's offset to
 -7.3 mV at tt, so that change was not kept.
 
+Lifting the long runs to Metal3 (column-read-speed.rst) showed how much the
+latch depends on its neighbours being alike. Each step below was measured
+with ``signoff sim signoff/column.toml column_offset``.
+
++---------------------------------------------------------+-------------------+
+| Layout                                                  | Worst offset (mV) |
++=========================================================+===================+
+| ``up_n`` and ``dn_n`` on Metal3 beside the latch        | 5.4 at tt,        |
+|                                                         | 12.2 at ff        |
++---------------------------------------------------------+-------------------+
+| as above, with ``done`` and the supply tracks on Metal3 | 16.6 at tt        |
++---------------------------------------------------------+-------------------+
+| ``sl`` and ``sl_n`` on Metal3, ``up_n`` and ``dn_n``    | 4.2 at ff         |
+| kept on Metal2                                          |                   |
++---------------------------------------------------------+-------------------+
+| as above, with ``dn_n`` on Metal3 below the latch and   | 3.1 at ss         |
+| ``sae`` on Metal3 down to the well tie                  |                   |
++---------------------------------------------------------+-------------------+
+
+With ``up_n`` and ``dn_n`` off Metal2, ``sl_n`` saw ``done`` two tracks away
+(1.55 fF) while ``sl`` saw a quiet supply track, and ``sae_d`` reached ``sl``
+alone in the reset rows. ``done`` rises while the latch still decides, so the
+offset followed. With ``done`` and the supplies lifted as well, ``sae`` lost
+its shielding tracks and reached ``sl`` and ``sl_n`` with 0.78 fF and 0.99 fF.
+Keep ``up_n`` and ``dn_n`` on Metal2 beside the latch tracks.
+
 ``signoff run signoff/column.toml`` now gives these offsets on the extracted
 column.
 
 +--------+-------------+-------------+
 | Corner | Port A (mV) | Port B (mV) |
 +========+=============+=============+
-| tt     | 0.22        | 1.68        |
+| tt     | -0.96       | 0.57        |
 +--------+-------------+-------------+
-| ss     | -2.09       | -0.79       |
+| ss     | -3.11       | -1.76       |
 +--------+-------------+-------------+
-| ff     | -2.12       | 0.90        |
+| ff     | -0.61       | 1.74        |
 +--------+-------------+-------------+
-| sf     | -1.34       | 0.45        |
+| sf     | -2.24       | -0.24       |
 +--------+-------------+-------------+
-| fs     | 0.01        | 1.74        |
+| fs     | -0.09       | 1.39        |
 +--------+-------------+-------------+
 
-Each latch node still carries about 11 fF of wiring, against a few
-femtofarads of gates, and about 4.5 fF of it is the NAND output track beside
-it (``up_n`` beside ``sl_n``, ``dn_n`` beside ``sl``). That slows the
-decision at every corner, and the slice's access bench has not yet been run
-on this column. The floorplan is in doc/rf_column_periphery.png, drawn by
-``make layout-png``.
+Each latch node now carries about 9 fF of wiring, of which about 1.6 fF is
+the NAND output track beside it. The floorplan is in
+doc/rf_column_periphery.png, drawn by ``make layout-png``.

@@ -25,3 +25,14 @@ own stack up to the Metal5 supply line.
 
 The amplifiers' PMOS rows reached 20 um from their only well tie (LU.a), so a
 second tie row sits between the ``dn_n`` inverter and the bus driver.
+
+Riser pads reached a bitline. A Metal2 landing pad of 0.72 um (the smallest
+Metal2 area at 0.2 um width) at the top end of ``sl`` reached 0.03 um from
+``bla_n``'s jog above port A's amplifier. The layout script reported the
+space, DRC failed M2.b, and Magic ran past its time-out on the cell. The end pads now
+grow towards the inside of the net, so a riser ends where its Metal2 track
+ended.
+
+Jog pads fell below the smallest area. The Metal4 jog of the ``vdd_sa`` tap
+rail (0.45 um long) and the Metal3 pads under its Via3 failed M4.d and M3.d.
+The jog is now at least 0.6 um long and the Metal3 pad 0.72 um tall.

@@ -17,15 +17,17 @@ signoff/column.toml rf_column_periphery``) gives these wiring loads.
 +---------+-------------+---------------------------+
 | Bitline | Wiring (fF) | Of which to partner (fF)  |
 +=========+=============+===========================+
-| bla     | 13.1        | 3.4                       |
+| bla     | 13.4        | 3.4                       |
 +---------+-------------+---------------------------+
-| bla_n   | 15.4        | 3.4                       |
+| bla_n   | 15.8        | 3.4                       |
 +---------+-------------+---------------------------+
-| blb     | 5.1         | 2.0                       |
+| blb     | 5.0         | 2.0                       |
 +---------+-------------+---------------------------+
-| blb_n   | 5.7         | 2.0                       |
+| blb_n   | 5.6         | 2.0                       |
 +---------+-------------+---------------------------+
 
 ``bla_n`` is at the top of the range because its Metal4 line runs under the
-``vdd`` supply line for about 90 um. Port A reads more slowly than port B
-for that reason, and the slice benches have not yet been run on this column.
+``vdd`` supply line for about 90 um. Port A's split at sense enable is the
+smallest for that reason (293 mV at tt and 85 C, column-read-speed.rst).
+Moving the Metal5 supply lines 0.2 um to the left took nothing off ``bla_n``
+and moved port A's offset to -4.5 mV, so the lines stay where they are.
