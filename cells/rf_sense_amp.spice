@@ -30,8 +30,8 @@ xlatnn sl_n sl src_n vss sg13_lv_nmos w=1.00u l=0.20u ng=1
 xin src bl tail vss sg13_lv_nmos w=0.60u l=0.50u ng=1
 xinn src_n bl_n tail vss sg13_lv_nmos w=0.60u l=0.50u ng=1
 * Tail on sae itself, so the buffer adds no delay to the read
-* 0.6u costs about 20 ps against 1.0u and saves 0.75 nA of standby leakage at ff.
-xtail tail sae vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+* 1.0u drains the extracted latch nodes' wiring sooner, for 0.75 nA more standby leakage at ff.
+xtail tail sae vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1
 
 * Completion gate, skewed to trip when a latch node falls to about VDD/4
 * 0.7u at L = 0.2 um sets the trip, and L = 0.2 um leaks a quarter of minimum L.

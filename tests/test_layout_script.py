@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import shutil
 from pathlib import Path
 
@@ -29,7 +30,7 @@ def test_device_line_without_width_fails(script, tmp_path):
     for name in ("rf_precharge", "rf_sense_amp", "rf_write_driver"):
         shutil.copy(ROOT / "cells" / (name + ".spice"), tmp_path)
     deck = tmp_path / "rf_sense_amp.spice"
-    deck.write_text(deck.read_text().replace("xtail tail sae vss vss sg13_lv_nmos w=0.60u", "xtail tail sae vss vss sg13_lv_nmos"))
+    deck.write_text(re.sub(r"(xtail tail sae vss vss sg13_lv_nmos) w=\S+", r"\1", deck.read_text()))
     with pytest.raises(ValueError, match="xtail"):
         script.read_cells(tmp_path)
 

@@ -68,20 +68,20 @@ its shielding tracks and reached ``sl`` and ``sl_n`` with 0.78 fF and 0.99 fF.
 Keep ``up_n`` and ``dn_n`` on Metal2 beside the latch tracks.
 
 ``signoff run signoff/column.toml`` now gives these offsets on the extracted
-column.
+column, with the 1.0 um tail.
 
 +--------+-------------+-------------+
 | Corner | Port A (mV) | Port B (mV) |
 +========+=============+=============+
-| tt     | -0.96       | 0.57        |
+| tt     | -1.40       | 0.18        |
 +--------+-------------+-------------+
-| ss     | -3.11       | -1.76       |
+| ss     | -2.91       | -1.77       |
 +--------+-------------+-------------+
-| ff     | -0.61       | 1.74        |
+| ff     | -1.53       | 0.91        |
 +--------+-------------+-------------+
-| sf     | -2.24       | -0.24       |
+| sf     | -2.46       | -0.62       |
 +--------+-------------+-------------+
-| fs     | -0.09       | 1.39        |
+| fs     | -0.75       | 0.61        |
 +--------+-------------+-------------+
 
 Each latch node now carries about 9 fF of wiring, of which about 1.6 fF is

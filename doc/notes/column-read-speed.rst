@@ -61,30 +61,38 @@ the latch's neighbourhood symmetric (see column-latch-coupling.rst).
 Port B's amplifier has the same loads within 0.5 fF. The slice's access
 bench at tt on the extracted column gives these figures.
 
-+-------------------+-----------+-----------+-------------+
-| Figure            | Schematic | First cut | Now         |
-+===================+===========+===========+=============+
-| read_ns, 85 C     | 1.18      | 2.01      | 1.78        |
-+-------------------+-----------+-----------+-------------+
-| read_ns, 0 C      | 1.11      | 1.86      | 1.64        |
-+-------------------+-----------+-----------+-------------+
-| split_mv, 85 C    | 624       | 305       | 293         |
-+-------------------+-----------+-----------+-------------+
-| write_ns, 85 C    | 0.155     | 0.228     | 0.230       |
-+-------------------+-----------+-----------+-------------+
-| interlock_ps      | 120       | 120       | 120         |
-+-------------------+-----------+-----------+-------------+
++-------------------+-----------+-----------+-------------+-------------+
+| Figure            | Schematic | First cut | Metal3 runs | 1.0 um tail |
++===================+===========+===========+=============+=============+
+| read_ns, 85 C     | 1.18      | 2.01      | 1.78        | 1.74        |
++-------------------+-----------+-----------+-------------+-------------+
+| read_ns, 0 C      | 1.11      | 1.86      | 1.64        | 1.60        |
++-------------------+-----------+-----------+-------------+-------------+
+| split_mv, 85 C    | 624       | 305       | 293         | 294         |
++-------------------+-----------+-----------+-------------+-------------+
+| write_ns, 85 C    | 0.155     | 0.228     | 0.230       | 0.230       |
++-------------------+-----------+-----------+-------------+-------------+
+| interlock_ps      | 120       | 120       | 120         | 120         |
++-------------------+-----------+-----------+-------------+-------------+
 
-The split fell by 12 mV because the lighter ``sae`` line rises earlier. It is
+The tail was then widened from 0.6 um to 1.0 um. With it,
+``signoff sim signoff/regfile.toml leakage --corner ff`` gives 2.42 uA for the
+macro (amplifiers 0.50 uA), and ``signoff sim signoff/regfile.toml sa_offset
+--corner tt`` gives a sigma of 16.2 mV over 30 seeds. The sigma with the 0.6 um
+tail was not measured on the extracted column.
+
+The split fell by 11 mV because the lighter ``sae`` line rises earlier. It is
 set by port A's bitlines (column-port-b-bitline-load.rst) and is below the
 eight offset sigmas (312 mV) that the architecture aims at, though above the
 specification's six.
 
-The read is still slow. In the slowest read (port B at 85 C) sense enable
+The read is still slow. In the slowest read before the tail change (port B
+at 85 C, timed from the access bench's record at 85 C) sense enable
 comes 649 ps after the clock, ``done`` 702 ps after sense enable even with a
 627 mV split, and the output 427 ps after ``done``. The latch node falls
 through the latch NMOS, the input pair at L = 0.5 um and the 0.6 um tail, and
-``done`` rises through a 0.7 um PMOS into 8 fF of wiring. The next steps are a
-wider tail or completion-gate PMOS, checked against the leakage and offset
-rows, and a shorter amplifier with devices side by side, which would also
+``done`` rises through a 0.7 um PMOS into 8 fF of wiring. The wider tail took
+only 40 ps off. The next steps are a stronger completion-gate PMOS, checked
+against the leakage row (0.08 uA left below 2.5 uA), and a shorter
+amplifier with devices side by side, which would also
 shorten port A's bitlines.
