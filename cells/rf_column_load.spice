@@ -22,14 +22,24 @@ xrwe we_en we_en_far vss rsil w=1u l=4.8u
 xcwen we_en vss cparasitic c=7f
 xcwef we_en_far vss cparasitic c=7f
 
+* wiring inside 28 drawn columns
+* Each value is 28 times the line's wiring in the extracted rf_column_periphery
+* (sae 17.2 fF, lat_open 6.1 fF, we_en 3.3 fF, pre_a_n 1.2 fF, pre_b_n 1.0 fF).
+xcdsa sae_a vss cparasitic c=482f
+xcdsb sae_b vss cparasitic c=482f
+xcdlo lat_open vss cparasitic c=170f
+xcdwe we_en_far vss cparasitic c=93f
+xcdpa pre_a_n_far vss cparasitic c=34f
+xcdpb pre_b_n_far vss cparasitic c=28f
+
 * precharge gates, 2.5u of PMOS a column, all at the far end
 xpa vdd pre_a_n_far vdd vdd sg13_lv_pmos w=70u l=0.13u ng=28
 xpb vdd pre_b_n_far vdd vdd sg13_lv_pmos w=70u l=0.13u ng=28
 
-* sense enable, 2.9u NMOS and 1.35u PMOS an amplifier
-xsan vss sae_a vss vss sg13_lv_nmos w=81.2u l=0.13u ng=28
+* sense enable, 3.3u NMOS and 1.35u PMOS an amplifier
+xsan vss sae_a vss vss sg13_lv_nmos w=92.4u l=0.13u ng=28
 xsap vdd sae_a vdd vdd sg13_lv_pmos w=37.8u l=0.13u ng=28
-xsbn vss sae_b vss vss sg13_lv_nmos w=81.2u l=0.13u ng=28
+xsbn vss sae_b vss vss sg13_lv_nmos w=92.4u l=0.13u ng=28
 xsbp vdd sae_b vdd vdd sg13_lv_pmos w=37.8u l=0.13u ng=28
 
 * write enable, a 1u pull-down tail and the hold inverter a column
