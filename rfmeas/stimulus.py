@@ -84,7 +84,7 @@ def driver_lines(cycles, held=None):
     return lines
 
 
-def initial_state_lines(array, instance="xslice"):
+def initial_state_lines(array, instance="xslice", high_level="{vdd}", low_level="0"):
     """.ic lines that start every cell of the slice from the given words."""
     lines = []
     for row in range(ROWS):
@@ -92,7 +92,7 @@ def initial_state_lines(array, instance="xslice"):
         for bit in range(BITS):
             cell = f"{instance}.xcol{bit}.xrow{row}"
             high, low = ("q", "q_n") if word[bit] else ("q_n", "q")
-            lines.append(f".ic v({cell}.{high})={{vdd}} v({cell}.{low})=0")
+            lines.append(f".ic v({cell}.{high})={high_level} v({cell}.{low})={low_level}")
     return lines
 
 
@@ -107,12 +107,7 @@ def standby_lines(cycles, start, instance="xslice"):
     lines += driver_lines(cycles, held={f"a_din{bit}": "din_level" for bit in range(BITS)})
     outputs = [f"{port}_dout{bit}" for port in "ab" for bit in range(BITS)]
     lines.append(".ic " + " ".join(f"v({output})={{vdd*out_level}}" for output in outputs))
-    for row in range(ROWS):
-        word = start.get(row) or (0,) * BITS
-        for bit in range(BITS):
-            cell = f"{instance}.xcol{bit}.xrow{row}"
-            high, low = ("q", "q_n") if word[bit] else ("q_n", "q")
-            lines.append(f".ic v({cell}.{high})={{vdd*(1-flip)}} v({cell}.{low})={{vdd*flip}}")
+    lines += initial_state_lines(start, instance, "{vdd*(1-flip)}", "{vdd*flip}")
     return lines
 
 
