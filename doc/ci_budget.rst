@@ -64,9 +64,19 @@ The power and leakage lines are from their only corners (``signoff sim
 signoff/regfile.toml power --corner tt`` and ``leakage --corner ff``), and the
 column line is ``signoff run signoff/column.toml``.
 
-The model bench at five corners, the flow and the chain and logic faults are
-not built yet and are not in the table. They fit only if the budget above
-shrinks by about 25 CPU minutes first. The levers left are the offset search
-(11 transients a seed, most of them 1.8 ns at a 5 ps step, because a shorter
-run or a coarser step moved the offset by 5% to 6%), and a model bench that
-reuses one slice read a corner.
+The whole of ``bash .ci/run`` on a clean clone at commit 2c1c252, on a
+machine with 8 cores and an empty home folder, took 1,455 s of wall time and
+10,581 s of CPU time (10,452 s user and 130 s system, from ``/usr/bin/time
+-v``), within both limits. ``signoff run signoff/regfile.toml`` took 1,379 s
+of wall time for its rows, and ``signoff run signoff/column.toml`` 64 s.
+The longest single run, the pattern at ss, takes about 10 minutes, so a
+2-core machine needs about 90 minutes.
+
+That leaves 3.6 CPU minutes for the model bench at five corners, the flow
+and the chain and logic faults, which are not built yet. They fit only if
+the benches above give back about 25 CPU minutes first. The levers left are
+the offset search (11 transients a seed, most of them 1.8 ns at a 5 ps step,
+because a shorter run or a coarser step moved the offset by 5% to 6%), the
+access bench's tolerance (reltol 3e-4 took 111 s against 146 s a run, but
+moved the completion gate's trip level by 2.5% at ss), and a model bench
+that reuses one slice read a corner.

@@ -49,24 +49,37 @@ The address, control and data latches are transparent while CLK is low and close
 
 ## Results
 
-Every figure below is from the transistor-level slice (all 16 rows, bits 0 to 3, and the loads of the other 28 columns), simulated as schematic in ngspice. Each was printed by `signoff sim signoff/regfile.toml BENCH --corner CORNER` with the bench and corner named in its row, and the figures that `signoff run signoff/regfile.toml` prints were printed again, unchanged, by the CI run on a clean clone. The column is not drawn yet, so no figure is from an extracted layout. Read and write times are the worse of 0 C and 85 C at each corner; the worst corner is named beside its figure.
+Every figure below is from the transistor-level slice (all 16 rows, bits 0 to 3, and the loads of the other 28 columns) in ngspice. The column periphery is simulated extracted from its drawn layout in every slice bench, and the cell array, decoders, clock generators, chains and control stay schematic with estimated wire loads. Each figure was printed by the CI run on a clean clone at commit 2c1c252 (`bash .ci/run`, which calls `signoff run` on each configuration), in the bench's post log for the corner named. Read and write times are the worse of 0 C and 85 C at each corner, and the worst corner is named beside its figure.
 
-| Figure | Specification | tt | Worst corner | Bench |
-|---|---|---|---|---|
-| Pattern errors, both ports, checkerboard, complement and own address | 0 | 0 | 0 at every corner | pattern |
-| Read access, clock edge to output at VDD/2 into 50 fF | at most 4.0 ns (stretch 3.0 ns) | 1.73 ns (85 C) | 2.68 ns (ss, 85 C) | access |
-| Write, word line to cell flip | at most 1.5 ns | 0.38 ns (85 C) | 0.53 ns (fs, 85 C) | access |
-| Smallest bitline split at sense enable | at least 6 offset sigmas | 930 mV | 749 mV (ss) | access |
-| Losing latch node's lowest dip at the smallest split | (reported) | 999.5 mV | | access |
-| Sense-amplifier offset sigma, 30 seeds | (split at least 6 times this) | 36.8 mV | 38.8 mV (ff) | sa_offset |
-| Split over offset sigma | at least 6 | 25.3 | 22.1 (sf) | access, sa_offset |
-| Read SNM, mean minus 3 sigma of 200 seeds | at least 40 mV | 131.7 mV (1.08 V) | 68.3 mV (ff, 1.32 V) | snm |
-| Pattern read errors with 100 mV at 100 MHz on VDD behind 2 ohm | 0 | 0 | 0 at every corner | bounce |
-| Read power, both ports at 100 MHz | at most 1.6 mW | 0.99 mW | (tt only) | power |
-| Standby leakage at ff, 1.32 V, 85 C | at most 3.0 uA | | 2.77 uA (ff) | leakage |
-| Standby current of rf_ctrl and the row drivers at ff, 1.32 V, 85 C | (part of the above) | | 0.44 uA (ff) | leakage, `rows_ua` |
+| Figure | Specification | tt | Worst corner | Source | Bench |
+|---|---|---|---|---|---|
+| Pattern errors, both ports (checkerboard written, marched to its complement, read back) | 0 | 0 | 0 at every corner | extracted column | pattern |
+| Read access, clock edge to output at VDD/2 into 50 fF | at most 4.0 ns (stretch 3.0 ns) | 1.92 ns (85 C) | 2.93 ns (ss, 85 C) | extracted column | access |
+| Write, word line to cell flip | at most 1.5 ns | 0.28 ns (85 C) | 0.47 ns (ss, 85 C) | extracted column | access |
+| Smallest bitline split at sense enable | at least 6 offset sigmas | 468 mV | 345 mV (sf) | extracted column | access |
+| Sense-amplifier offset sigma, 30 seeds | (split at least 6 times this) | 16.2 mV | 16.6 mV (ff) | extracted column | sa_offset |
+| Split over offset sigma | at least 6 | 28.9 | 23.6 (sf) | extracted column | access, sa_offset |
+| Precharge off to word line open, far column | at least 50 ps (own row) | 111 ps (85 C) | 73 ps (ff, 85 C) | extracted column | access |
+| Read SNM, mean minus 3 sigma of 200 seeds | at least 40 mV | 131.7 mV (1.08 V) | 68.3 mV (ff, 1.32 V) | schematic cell | snm |
+| Pattern read errors with 100 mV at 100 MHz on VDD behind 2 ohm | 0 | 0 | 0 at every corner | extracted column | bounce |
+| Read power, both ports at 100 MHz | at most 1.6 mW | 1.95 mW, missed (open item) | (tt only) | extracted column | power |
+| Standby leakage at ff, 1.32 V, 85 C, worst of four standby states | at most 3.0 uA | | 2.44 uA (ff) | extracted column | leakage |
+| Nominal offset of the drawn column's amplifiers, larger of both ports | at most 10 mV (own row) | | 2.91 mV (ss) | extracted column | column_offset |
 
-The slice has 1,737 transistors (1,771 with the bench's drivers). One pattern run at tt, 96 cycles of 10 ns, took 2,335 s (39 minutes) of CPU time on one thread, timed with `/usr/bin/time` around `signoff sim signoff/regfile.toml pattern --corner tt`; the slice benches' time-outs in `signoff/regfile.toml` are set from it.
+The standby figure is the worst of both output levels against both data-latch levels, split by supply pin:
+
+| Supply | Blocks | Standby current at ff, 1.32 V, 85 C |
+|---|---|---|
+| Row supply | rf_ctrl, both decoders, clock generators and sense-enable chains | 0.52 uA |
+| Column supply | 512 cells and the precharges | 1.31 uA |
+| Amplifier supply | 64 sense amplifiers | 0.50 uA |
+| Write-driver supply | 32 write drivers with their data latches | 0.11 uA |
+
+Read power misses its limit on the extracted column (1.05 mW on the schematic column), because the drawn column's amplifier nodes and sense-enable line carry 8 to 17 fF of wiring each. It is an open item of `signoff/pending`, and `doc/notes/extracted-power.rst` gives the breakdown. The stretch row of 3.0 ns read access is met at every corner.
+
+The drawn column periphery is 3.02 um by 154.4 um, 466.2 um2 in the figure that `signoff run signoff/column.toml` prints, and its extraction carries 313.7 fF of wiring. That run ended SIGNOFF PASS: zero DRC errors, an LVS match, the offset row met at all five corners, and both planted faults caught (the input pair drawn 0.15 um apart by DRC, an input-pair device drawn and simulated at 0.5 um against 0.6 um by the offset row). `make crossings` gives the results at the crossings of the specified ranges in `doc/crossings.rst`.
+
+The whole CI run on a clean clone with 8 cores took 1,455 s of wall time and 10,581 s of CPU time (user and system, `/usr/bin/time -v` around `bash .ci/run`), and ended SIGNOFF PASS for the column and SIGNOFF OPEN for the macro. `doc/ci_budget.rst` gives the budget per bench.
 
 ## Building and checking
 
@@ -79,7 +92,7 @@ You need ngspice, KLayout with its Python module, Magic, netgen, the IHP SG13G2 
 | `make layout` | Draws `build/gds/rf_column_periphery.gds` and checks LU.b and the wide-metal spacing on it |
 | `make test` | Generated files against the generators, measurement tests, the layout, then `signoff run` on every configuration in `signoff/` |
 | `make crossings` | Each block's shortest bench at the crossings of the specified ranges, outside CI (see `doc/crossings.rst`) |
-| `bash .ci/run` | What CI runs: installs the tools and calls `make test`; on a clean clone with 8 cores it took 3,374 s of wall time and 22,450 s of CPU time, and ended SIGNOFF OPEN |
+| `bash .ci/run` | What CI runs: installs the tools and calls `make test` |
 
 The slice netlists in `netlist/` and the bench stimulus in `benches/stim/` are written by `netlist/gen_netlists.py` and `python3 -m rfmeas.stimulus`, and `make test` fails when the committed copies differ from what they write.
 
