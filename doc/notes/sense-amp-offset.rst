@@ -18,10 +18,10 @@ been signed off at every corner.
 
 On the extracted column the sigma is 16.2 mV at tt, 13.1 mV at ss, 16.6 mV
 at ff, 14.6 mV at sf and 16.4 mV at fs (the CI run at commit 2c1c252). The
-drawn latch nodes carry 9 to 10 fF of wiring, so the latch regenerates more
-slowly and the input pair integrates the bitline difference for longer
-before it decides, which lowers the share of the latch's own mismatch. The
-schematic's sigma of 39.1 mV at tt (``signoff sim signoff/regfile.toml
-sa_offset --corner tt --schematic`` is the same bench on the schematic) is
-the figure without that wiring. The split over sigma is 23.6 or more at
+drawn latch nodes carry 9 to 10 fF of wiring, so the latch most likely
+regenerates more slowly and the input pair integrates the bitline difference
+for longer before it decides, which lowers the share of the latch's own
+mismatch. The device contributions were not separated by simulation. The
+sigma of 39.1 mV at tt was printed by ``signoff sim signoff/regfile.toml
+sa_offset --corner tt`` before the column was drawn, without that wiring. The split over sigma is 23.6 or more at
 every corner.
