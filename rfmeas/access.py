@@ -14,6 +14,7 @@ WAVES = "access.dat"
 AFTER_SENSE = 100e-12
 PRECHARGE_OFF = 0.9
 WORD_LINE_OPEN = 0.1
+AMPLIFIER_NODES = ("sl", "sl_n", "done")
 
 
 class NoEdge(Exception):
@@ -22,6 +23,8 @@ class NoEdge(Exception):
 
 def probe(kind, port=None, bit=None, row=None):
     """Name of a recorded vector in the access bench."""
+    if kind in AMPLIFIER_NODES:
+        return amplifier_node(kind, port, bit)
     names = {
         "clk": "clk",
         "dout": f"{port}_dout{bit}",
@@ -33,8 +36,6 @@ def probe(kind, port=None, bit=None, row=None):
         "q": f"xslice.xcol{bit}.xrow{row}.q",
         "q_n": f"xslice.xcol{bit}.xrow{row}.q_n",
     }
-    if kind in ("sl", "sl_n", "done"):
-        return amplifier_node(kind, port, bit)
     return names[kind]
 
 
@@ -272,7 +273,7 @@ def measure(waves, vdd):
     # every amplifier probe, so that a renamed node can't vanish unnoticed
     for port in "ab":
         for bit in range(sequence.BITS):
-            for node in ("sl", "sl_n", "done"):
+            for node in AMPLIFIER_NODES:
                 record[amplifier_node(node, port, bit)]
 
     # functional checks
