@@ -9,10 +9,13 @@
 xopen open_n clk we_en rwl_a rwl_b vdd vss sg13g2_nor4_1
 xbuf capture_open open_n vdd vss sg13g2_buf_4
 
-* data-latch clock of the 32 columns, buffered apart
+* data-latch clock of the 32 columns, buffered apart and open only for a write
 * About 400 fF of gates and drawn column wiring hang on this line, which would
 * hold the capture latches open past the input change 0.5 ns after CLK at ss.
-xbufc lat_open open_n vdd vss sg13g2_buf_8
+* Gating it with the write-enable pin spares that load in every read cycle; the
+* NAND and inverter are the same two stages as a buffer, so it closes as early.
+xgatec lat_close open_n a_we vdd vss sg13g2_nand2_2
+xbufc lat_open lat_close vdd vss sg13g2_inv_8
 
 * enables, cleared by reset
 xla_ce a_ce_q a_ce capture_open rst_n vdd vss sg13g2_dlhrq_1
