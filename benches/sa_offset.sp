@@ -61,54 +61,83 @@ ib blb 0 pwl(0 0 0.4n 0 0.42n {ineg} 0.88n {ineg} 0.9n 0)
 set wr_singlescale
 set wr_vecnames
 
-set range = 8e-6
-
-* Bisect the read current, a negative value sinking bl
+* Bisect the read current, a negative value sinking bl, over a narrow range first
+* Most samples flip within 2 uA, and the wide range is searched only where the
+* narrow one ends at a limit. Each run keeps its input at sense enable, so the
+* bracket's two ends give the input at the flip without a run of its own.
+set range = 2e-6
+set steps = 7
+set wide = 0
+set step = 0
+set done = 0
+set found = 0
 set low = "-$range"
 set high = "$range"
-repeat 10
-  let middle = ($low + $high) / 2
-  set middle = "$&middle"
-  if $middle ge 0
-    alterparam ipos = $middle
-    alterparam ineg = 0
-  else
-    let sink = -$middle
-    alterparam ipos = 0
-    alterparam ineg = $&sink
-  end
-  reset
-  run
-  let last = length(time) - 1
-  let margin = v(xdut.xsa_b.sl_n)[last] - v(xdut.xsa_b.sl)[last]
-  if margin gt 0
-    set high = "$middle"
-  else
-    set low = "$middle"
+set have_low = 0
+set have_high = 0
+repeat 17
+  if $done eq 0
+    let middle = ($low + $high) / 2
+    set middle = "$&middle"
+    if $middle ge 0
+      alterparam ipos = $middle
+      alterparam ineg = 0
+    else
+      let sink = -$middle
+      alterparam ipos = 0
+      alterparam ineg = $&sink
+    end
+    reset
+    run
+    let input_mv = 1000 * (v(blb) - v(blb_n))
+    meas tran input_at find input_mv at=0.93n
+    let last = length(time) - 1
+    let margin = v(xdut.xsa_b.sl_n)[last] - v(xdut.xsa_b.sl)[last]
+    if margin gt 0
+      set high = "$middle"
+      set high_mv = "$&input_at"
+      set have_high = 1
+    else
+      set low = "$middle"
+      set low_mv = "$&input_at"
+      set have_low = 1
+    end
+
+    * Stop with both ends found, or widen the range once
+    let next = $step + 1
+    set step = "$&next"
+    if $step eq $steps
+      if $have_low eq 1 and $have_high eq 1
+        set found = 1
+        set done = 1
+      else
+        if $wide eq 0
+          set wide = 1
+          set range = 8e-6
+          set steps = 10
+          set step = 0
+          set low = "-$range"
+          set high = "$range"
+          set have_low = 0
+          set have_high = 0
+        else
+          set done = 1
+        end
+      end
+    end
   end
 end
 
-* Give up where the search ends at a limit of the range, because the amplifier never flipped
-let middle = ($low + $high) / 2
-if abs(middle) gt 0.99 * $range
+* Give up where the amplifier never flipped within the wide range
+if $found eq 0
   echo "sa_offset: the amplifier does not flip within the input range"
   echo "offset_mv = nan"
   quit
 end
 
-* Measure the input at the flip
-if middle ge 0
-  alterparam ipos = $&middle
-  alterparam ineg = 0
-else
-  let sink = -middle
-  alterparam ipos = 0
-  alterparam ineg = $&sink
-end
-reset
-run
-let input_mv = 1000 * (v(blb) - v(blb_n))
-meas tran offset_mv find input_mv at=0.93n
+* Take the input at the flip between both ends of the bracket, where it is linear in the current
+let offset_mv = ($low_mv + $high_mv) / 2
+echo "offset_mv = $&offset_mv"
 quit
 .endc
 .end

@@ -1,10 +1,12 @@
 """Reading ngspice wrdata files"""
 
+# NumPy is imported only by the functions that use it, because the SNM post step
+# runs 2,000 times in CI and its import alone costs more than the measurement.
+
+import math
 import os
 import sys
 from pathlib import Path
-
-import numpy as np
 
 
 class MeasurementError(Exception):
@@ -22,10 +24,10 @@ def run_dir():
     return path
 
 
-def load(path):
-    """Load a wrdata file written with wr_singlescale and wr_vecnames.
+def load_columns(path):
+    """Load a wrdata file written with wr_singlescale and wr_vecnames, as lists.
 
-    Returns a dict of numpy arrays keyed by node name (v(x) becomes x), the
+    Returns a dict of lists of floats keyed by node name (v(x) becomes x), the
     scale under 'time'. A second time column, which `wrdata FILE all` adds, is
     dropped once it is checked to equal the scale.
     """
@@ -41,31 +43,40 @@ def load(path):
         raise MeasurementError(f"{path} has no header of vector names")
     names[0] = "time"
 
-    rows = []
+    columns = [[] for _ in names]
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
         if len(fields) != len(names):
             raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
         try:
-            rows.append([float(field) for field in fields])
+            values = [float(field) for field in fields]
         except ValueError as error:
             raise MeasurementError(f"{path}:{number}: {error}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path} holds a value that is not finite")
+        for column, value in zip(columns, values):
+            column.append(value)
 
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path} holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) < 0):
+    scale = columns[0]
+    if any(later < earlier for earlier, later in zip(scale, scale[1:])):
         raise MeasurementError(f"{path}: time runs backwards")
     waves = {}
-    for index, name in enumerate(names):
+    for name, column in zip(names, columns):
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]
         if name in waves:
-            if name == "time" and np.array_equal(waves["time"], data[:, index]):
+            if name == "time" and waves["time"] == column:
                 continue
             raise MeasurementError(f"{path}: vector {name} appears twice")
-        waves[name] = data[:, index]
+        waves[name] = column
     return waves
+
+
+def load(path):
+    """Load a wrdata file as load_columns does, each vector a numpy array."""
+    import numpy as np
+
+    return {name: np.array(column) for name, column in load_columns(path).items()}
 
 
 def crossing(time, signal, level, rising, after=0.0):
@@ -73,6 +84,8 @@ def crossing(time, signal, level, rising, after=0.0):
 
     Linear interpolation between samples. Raises when there is no crossing.
     """
+    import numpy as np
+
     start = np.searchsorted(time, after)
     values = signal[start:] - level
     if rising:
@@ -90,6 +103,8 @@ def crossing(time, signal, level, rising, after=0.0):
 
 def value_at(time, signal, when):
     """Return the signal linearly interpolated at time `when`."""
+    import numpy as np
+
     if when < time[0] or when > time[-1]:
         raise MeasurementError(f"time {when:g} lies outside the record")
     return float(np.interp(when, time, signal))
