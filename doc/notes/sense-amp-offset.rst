@@ -25,3 +25,23 @@ mismatch. The device contributions were not separated by simulation. The
 sigma of 39.1 mV at tt was printed by ``signoff sim signoff/regfile.toml
 sa_offset --corner tt`` before the column was drawn, without that wiring. The split over sigma is 23.6 or more at
 every corner.
+
+Offset search
+-------------
+
+Each seed's offset is found by bisecting a read current injected on one
+bitline of port B before sense enable, and reading the bitline difference at
+sense enable where the amplifier's decision changes. The search first covers
+plus or minus 2 uA in seven runs and keeps the bitline difference of every
+run, so the two ends of the last bracket give the offset without a run of its
+own. Only a seed whose decision never changes within 2 uA is searched again
+over plus or minus 8 uA in ten runs. The earlier search took ten runs over
+8 uA and an eleventh at the midpoint, so a seed now takes seven runs in place
+of eleven.
+
+Against the CI run at commit 2c1c252, which used the earlier search, the
+30 seeds moved by at most 0.20 mV at tt and 0.17 mV at ss, and the sigma
+moved from 16.17 to 16.20 mV at tt and from 13.13 to 13.12 mV at ss
+(``signoff sim signoff/regfile.toml sa_offset --corner tt``, and ``--corner
+ss``). The ss run took 357 s of CPU time for its 30 seeds against 516 s, and
+the tt run 348 s, timed with ``/usr/bin/time -v``.
