@@ -45,7 +45,7 @@ Every column has its own current-latch sense amplifier on each port. The bitline
 | A_DOUT, B_DOUT | out | 32 each | Tristate read data, held by a weak keeper between reads |
 | VDD, VSS | supply | | 1.2 V nominal, 1.08 to 1.32 V |
 
-The address, control and data latches are transparent while CLK is low and close at the rising edge. They reopen only after CLK has fallen, both replica word lines are low and write enable is off, so you can change every input from 0.5 ns after the rising edge. When port B reads the word that port A writes in the same cycle, port B returns undefined data in the bits that change. The write itself completes, and port B reads the new word in the next cycle.
+The address and control latches are transparent while CLK is low and close at the rising edge. They reopen only after CLK has fallen, both replica word lines are low and write enable is off, so you can change every input from 0.5 ns after the rising edge. The columns' data latches follow the same enable, but only while A_WE is high, so A_DIN is captured only for a write and the data latches' clock stays still in read cycles. When port B reads the word that port A writes in the same cycle, port B returns undefined data in the bits that change. The write itself completes, and port B reads the new word in the next cycle.
 
 ## Results
 
