@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all generated check-generated sim bench measure-tests layout layout-png signoff test crossings clean
+.PHONY: all generated check-generated sim bench measure-tests layout layout-png signoff test crossings timing clean
 
 all: generated
 
@@ -13,10 +13,11 @@ all: generated
 generated:
 	$(PYTHON) netlist/gen_netlists.py
 	$(PYTHON) -m rfmeas.stimulus
+	$(PYTHON) -m rfmeas.timing
 
 # the committed copies must equal what the generators write
 check-generated: generated
-	git diff --exit-code -- netlist benches/stim
+	git diff --exit-code -- netlist benches/stim benches/timing
 
 # the slice's pattern bench at one corner, printing its figures
 sim: layout
@@ -51,6 +52,14 @@ CROSSINGS := ff_hot_low,ss_passives_bcs,ff_passives_wcs
 crossings: layout
 	signoff sim crossings/regfile.toml access leakage snm --corner $(CROSSINGS)
 	signoff sim crossings/column.toml column_offset --corner $(CROSSINGS)
+
+# input setup and hold and the clock phases, bisected on the slice at tt and ss, outside CI
+TIMING_CORNERS ?= tt,ss
+TIMING_JOBS ?= 4
+timing: layout
+	signoff sim -j $(TIMING_JOBS) timing/regfile.toml $$($(PYTHON) -c "from rfmeas.timing import CASES; print(*CASES)") \
+		--corner $(TIMING_CORNERS) | tee build/timing.log
+	$(PYTHON) -m rfmeas.timing --table build/timing.log > doc/timing_results.rst
 
 clean:
 	rm -rf build .pytest_cache
