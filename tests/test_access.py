@@ -245,3 +245,16 @@ def test_missing_extracted_amplifier_node_fails(name):
     del waves[name]
     with pytest.raises(MeasurementError):
         access.measure(waves, VDD)
+
+
+def test_same_word_output_settle_is_the_last_move_in_that_cycle():
+    waves = access_record()
+    time = waves["time"]
+    edge = sequence.edge_time(4)
+    # bit 2 of port B wanders to mid-rail and comes back 1.5 ns after the edge
+    moved = (time >= edge + 0.8e-9) & (time < edge + 1.5e-9)
+    waves["b_dout2"] = np.where(moved, VDD / 2, waves["b_dout2"])
+    figures = access.measure(waves, VDD)
+    assert figures["same_word_settle_ns"] == pytest.approx(1.5, abs=0.02)
+    # and an output that holds still settles at the edge
+    assert access.measure(access_record(), VDD)["same_word_settle_ns"] == pytest.approx(0.0, abs=0.01)
