@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all generated check-generated sim bench measure-tests layout layout-png signoff test crossings timing clean
+.PHONY: all generated check-generated sim bench measure-tests layout layout-png signoff test crossings timing noise clean
 
 all: generated
 
@@ -57,9 +57,13 @@ crossings: layout
 TIMING_CORNERS ?= tt,ss
 TIMING_JOBS ?= 4
 timing: layout
-	signoff sim -j $(TIMING_JOBS) timing/regfile.toml $$($(PYTHON) -c "from rfmeas.timing import CASES; print(*CASES)") \
+	signoff sim -j $(TIMING_JOBS) characterize/regfile.toml $$($(PYTHON) -c "from rfmeas.timing import CASES; print(*CASES)") \
 		--corner $(TIMING_CORNERS) | tee build/timing.log
 	$(PYTHON) -m rfmeas.timing --table build/timing.log > doc/timing_results.rst
+
+# input-referred noise estimate of the amplifier's input pair from .noise, every corner, outside CI
+noise:
+	signoff sim characterize/regfile.toml sa_noise --corner tt,ss,ff,sf,fs | tee build/noise.log
 
 clean:
 	rm -rf build .pytest_cache
