@@ -16,7 +16,139 @@ line carries 17 fF in every column and so about 0.5 pF across 28 more
 columns. Port A's bitlines carry 13 to 16 fF inside the column, and the
 data-latch clock's inverter drives 8.9 fF in every cycle.
 
-The fix is a compacted column, with the amplifier's devices placed side by
-side so that its internal tracks and the control lines inside the column
-become short. Until then the row is on the list of open items with its
-figure.
+At tt the amplifiers take 1.22 mW of the macro's power, about 158 fC from
+their supply in every read. About 30 fC of it charges the 50 fF bus, and an
+estimate from the extracted wiring (C times VDD on the nets that switch in
+every read) puts about 60 fC on the drawn wiring of the amplifier's own
+nodes. The sense-enable lines of both ports, with their wiring in 32
+columns and their drivers, take about a quarter of the row supply's power.
+
+Three attempts are recorded below. The row is still missed, with 1.86 mW at
+tt as its best figure, and it stays on the list of open items.
+
+Attempt 1, Metal3 risers
+------------------------
+
+The latch nodes, ``dn_n`` and ``sae`` were moved from Metal2 tracks beside
+other switching tracks onto Metal3 risers, which took the latch nodes from
+11.2 fF to 9.4 fF and ``sae`` from 24.0 fF to 16.9 fF (the note on the read
+speed of the extracted column). Read power with these loads is the 1.947 mW
+above (``signoff sim signoff/regfile.toml power --corner tt``).
+
+Attempt 2, compacted amplifier
+------------------------------
+
+The amplifier kept its floorplan (latch, input pair and tail at the top,
+the completion gate and NAND NMOS stacks above the tap rails, the PMOS rows
+below them, and the keeper, bus driver and buffer NMOS at the bottom). Three
+pairs of narrow rows were placed side by side, each pair sharing the
+channels above and below it:
+
+* the pull-up and pull-down NAND PMOS stacks, mirrored about the ``sae``
+  track, with one contact for both ``done`` gates;
+* the second sense-enable buffer PMOS (``xbufp1``) and the ``dn_n`` inverter
+  PMOS;
+* the sense-enable buffer NMOS and the ``dn_n`` inverter NMOS, whose source
+  drops straight onto the substrate rail.
+
+Each amplifier became 5.5 um shorter (49.7 um of device rows against 55.2 um),
+and the column 143.3 um tall against 154.4 um (432.7 um2 against
+466.2 um2 in ``signoff run signoff/column.toml``). The latch reset was also
+split into two mirrored stacks, which saved 1.0 um more, but the offset row
+then failed on the extracted column and the split was taken back (see the
+note on the layout failures met while compacting the amplifier).
+
+The wiring of port A's amplifier, from ``python3 layout/wire_loads.py
+build/extracted/rf_column_periphery.spice NET`` after ``signoff extract
+signoff/column.toml rf_column_periphery``, changed as follows. Port B's
+amplifier is within 0.5 fF of these figures.
+
++-----------------+-----------------+----------------+
+| Net             | Before (fF)     | After (fF)     |
++=================+=================+================+
+| ``sae_a``       | 17.0            | 15.8           |
++-----------------+-----------------+----------------+
+| ``sae_n``       | 8.9             | 7.8            |
++-----------------+-----------------+----------------+
+| ``sae_d``       | 8.8             | 8.2            |
++-----------------+-----------------+----------------+
+| ``done``        | 8.4             | 7.2            |
++-----------------+-----------------+----------------+
+| ``sl``          | 9.5             | 8.9            |
++-----------------+-----------------+----------------+
+| ``sl_n``        | 9.1             | 8.6            |
++-----------------+-----------------+----------------+
+| ``up_n``        | 10.6            | 9.0            |
++-----------------+-----------------+----------------+
+| ``dn_n``        | 10.4            | 9.3            |
++-----------------+-----------------+----------------+
+| ``dn``          | 2.9             | 2.8            |
++-----------------+-----------------+----------------+
+| ``dout_a``      | 5.0             | 5.0            |
++-----------------+-----------------+----------------+
+
+The column-load model was given the new sense-enable wiring (15.8 fF on
+``sae_a`` and 16.0 fF on ``sae_b`` in every column). ``lat_open``,
+``we_en``, ``pre_a_n`` and ``pre_b_n`` did not change.
+
++-------------------------+--------+-------+
+| Figure at tt            | Before | After |
++=========================+========+=======+
+| ``power_mw``            | 1.947  | 1.880 |
++-------------------------+--------+-------+
+| ``rows_mw``             | 0.501  | 0.488 |
++-------------------------+--------+-------+
+| ``columns_mw``          | 1.446  | 1.391 |
++-------------------------+--------+-------+
+| ``read_ns`` (85 C)      | 1.917  | 1.864 |
++-------------------------+--------+-------+
+| ``write_ns`` (85 C)     | 0.284  | 0.281 |
++-------------------------+--------+-------+
+| ``split_mv`` (85 C)     | 462.8  | 458.8 |
++-------------------------+--------+-------+
+| ``interlock_ps`` (85 C) | 110.6  | 110.5 |
++-------------------------+--------+-------+
+
+The power figures were printed by ``signoff sim signoff/regfile.toml power
+--corner tt`` and the access figures by ``signoff sim signoff/regfile.toml
+access --corner tt``. The read-power row was still missed by 0.28 mW.
+
+The side-by-side pairs left the long spans in place. ``sae`` still ran
+from the tail below the input pair to the buffer NMOS at the bottom of the
+amplifier, and the latch nodes and NAND outputs still crossed the tap rails
+between the NMOS and PMOS rows. Bringing each of these nets under 5 fF needs
+a floorplan in which the NMOS and PMOS of each logic gate stand side by side
+in one row, with the well running along one half of the column, so that
+each gate's input and output meet within one row instead of across the
+amplifier.
+
+The compaction was not kept. The offset row of the drawn column passed it
+with 9.6 mV at ff against its 10 mV limit (2.9 mV before), so the column
+would have traded most of its offset margin for 3.5% of read power, and the
+row would still have been missed.
+
+Attempt 3, data-latch clock only for a write
+--------------------------------------------
+
+The columns' data latches took A_DIN in every cycle, so their clock line
+(about 400 fF of gates and drawn wiring across 32 columns) and each latch's
+clock inverter switched in reads as well. The clock is now the latch enable
+AND A_WE (a NAND and an inverter of the kit in place of the buffer, two
+stages as before), so it opens only in a cycle whose A_WE is high. With the
+drawn column as kept, ``signoff sim signoff/regfile.toml power --corner tt``
+gave 1.862 mW against 1.947 mW (rows_mw 0.461 against 0.501, columns_mw
+1.402 against 1.446, the write-driver current from 4.6 uA to 0.004 uA).
+The access bench at tt gave read_ns 1.917 ns at 85 C, write_ns 0.283 ns and
+split_mv 459 mV, as before, and the pattern at tt read with 0 errors
+(``signoff sim signoff/regfile.toml access --corner tt`` and ``pattern
+--corner tt``). This change is kept.
+
+What is left
+------------
+
+The estimate above says that the row needs most of the amplifier's drawn
+wiring gone, which a rearranged floorplan does not give. The amplifier must
+be drawn afresh with the NMOS and PMOS of each gate side by side in one row
+and the well along one half of the column, so that each gate's input and
+output meet within a row. That redraw waits until every other part of the
+specification is built.
