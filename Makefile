@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all generated check-generated sim bench measure-tests layout layout-png signoff test crossings clean
+.PHONY: all generated check-generated sim bench measure-tests layout layout-png signoff test crossings march traffic clean
 
 all: generated
 
@@ -51,6 +51,15 @@ CROSSINGS := ff_hot_low,ss_passives_bcs,ff_passives_wcs
 crossings: layout
 	signoff sim crossings/regfile.toml access leakage snm --corner $(CROSSINGS)
 	signoff sim crossings/column.toml column_offset --corner $(CROSSINGS)
+
+# March C- and seeded random dual-port traffic on the model with the tt parameters, outside CI
+march:
+	$(PYTHON) -m rfmeas.logic march
+
+TRAFFIC_CYCLES ?= 100000
+TRAFFIC_SEED ?= 1
+traffic:
+	$(PYTHON) -m rfmeas.logic traffic --cycles $(TRAFFIC_CYCLES) --seed $(TRAFFIC_SEED)
 
 clean:
 	rm -rf build .pytest_cache

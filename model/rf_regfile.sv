@@ -93,7 +93,8 @@ module rf_regfile #(
 
     // Input timing of the current cycle, checked at the edge and again when the
     // hold window closes, so that a legal change after hold does not hide it.
-    localparam real HOLD_WAIT = (T_HOLD > T_HOLD_DATA) ? T_HOLD : T_HOLD_DATA;
+    localparam real HOLD_LATEST = (T_HOLD > T_HOLD_DATA) ? T_HOLD : T_HOLD_DATA;
+    localparam real HOLD_WAIT = (HOLD_LATEST > 0.0) ? HOLD_LATEST : 0.0;
     logic a_bad = 1'b0, b_bad = 1'b0;
 
     function automatic bit a_violation(realtime start, bit write);
@@ -124,9 +125,7 @@ module rf_regfile #(
     // Put a word on one port's bus. Rising and falling bits settle at their own
     // times; unknown bits appear at the earlier of the two.
     task automatic drive_a(input logic [31:0] word);
-        logic [31:0] old;
         real early, late;
-        old = A_DOUT;
         early = (T_OUT_RISE < T_OUT_FALL) ? T_OUT_RISE : T_OUT_FALL;
         late = (T_OUT_RISE < T_OUT_FALL) ? T_OUT_FALL : T_OUT_RISE;
         #(T_RESOLVE + early);

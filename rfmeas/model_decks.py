@@ -26,10 +26,10 @@ SLICE_STOP = FIRST_EDGE + 4.5e-9
 CTRL_FIRST = 1.0e-9
 CTRL_PERIOD = 3.0e-9
 CTRL_HIGH = 1.5e-9
-CTRL_CYCLES = 6
+CTRL_CYCLES = 8
 CTRL_SAMPLE = 1.2e-9
-CTRL_START = -50e-12
-CTRL_SPAN = 550e-12
+CTRL_START = -400e-12
+CTRL_SPAN = 950e-12
 CTRL_PINS = ["a_ce", "b_ce"] + [f"{port}_addr{bit}" for port in "ab" for bit in range(4)]
 DATA_PINS = [f"a_din{bit}" for bit in range(BITS)]
 
