@@ -36,7 +36,8 @@ The March run puts port B on the row that port A writes in every write of
 the read-then-write elements, so each of its 64 writes is also a same-word
 case, and port B reads the new word in the next cycle. The random traffic
 enables each port in seven cycles of eight, writes in half of port A's
-cycles, and starts by writing all 16 rows. ``make traffic`` took 17 s of CPU.
+cycles, and starts by writing all 16 rows. ``make traffic`` took 17 s of CPU
+and the logic bench 1.7 s.
 
 The logic bench's directed part fills and reads back every row on both
 ports, reads one row on both ports at once, covers the same-word case and

@@ -142,47 +142,50 @@ are found as follows:
      - sf
      - fs
    * - Address setup
-     - SETUP_ADDR_TT
-     - SETUP_ADDR_SS
-     - SETUP_ADDR_FF
-     - SETUP_ADDR_SF
-     - SETUP_ADDR_FS
+     - 0.124
+     - 0.203
+     - 0.090
+     - 0.117
+     - 0.135
    * - Control setup
-     - SETUP_CTRL_TT
-     - SETUP_CTRL_SS
-     - SETUP_CTRL_FF
-     - SETUP_CTRL_SF
-     - SETUP_CTRL_FS
+     - 0.223
+     - 0.360
+     - 0.161
+     - 0.275
+     - 0.200
    * - Data setup
-     - SETUP_DATA_TT
-     - SETUP_DATA_SS
-     - SETUP_DATA_FF
-     - SETUP_DATA_SF
-     - SETUP_DATA_FS
+     - 0.185
+     - 0.333
+     - 0.142
+     - 0.217
+     - 0.202
    * - Address and control hold
-     - HOLD_TT
-     - HOLD_SS
-     - HOLD_FF
-     - HOLD_SF
-     - HOLD_FS
+     - 0.069
+     - 0.081
+     - 0.045
+     - 0.081
+     - 0.069
    * - Data hold
-     - HOLD_DATA_TT
-     - HOLD_DATA_SS
-     - HOLD_DATA_FF
-     - HOLD_DATA_SF
-     - HOLD_DATA_FS
+     - -0.002
+     - 0.458
+     - -0.155
+     - 0.090
+     - -0.155
    * - CLK to ``lat_open`` low
-     - CLOSE_TT
-     - CLOSE_SS
-     - CLOSE_FF
-     - CLOSE_SF
-     - CLOSE_FS
+     - 0.228
+     - 0.358
+     - 0.165
+     - 0.292
+     - 0.194
 
-The worst corner is ss for every figure. The hold sweep has a step of 31 ps
-on the data latches and 12 ps on the capture latches, and each hold is
-rounded up to that step. Every input may change 0.5 ns after the edge, as the
-README allows, which is later than the worst hold. The data hold at ss is the
-closest, because the minimum-width column data latch is slow there.
+The worst corner is ss for every figure, and sf ties with it on the hold of
+the capture latches. The hold sweep has a step of 31 ps on the data latches
+and 12 ps on the capture latches, and each hold is rounded up to that step.
+Every input may change 0.5 ns after the edge, as the README allows, which is
+later than every hold. The data hold at ss (0.458 ns) leaves only 42 ps,
+because the minimum-width column data latch is slow at ss, and a later
+change of the column latch must keep this margin in view. A negative hold
+means that a change that far before the edge is no longer taken.
 
 Agreement with the transistors
 ------------------------------
@@ -205,30 +208,30 @@ outputs at VDD/2 after CLK, and the model's is found the same way by
      - Error
      - Split in the model
    * - tt
-     - MODEL_TT
-     - SLICE_TT
-     - ERROR_TT
-     - SPLIT_TT
+     - 1.760 ns
+     - 1.873 ns
+     - 6.05%
+     - 749 mV
    * - ss
-     - MODEL_SS
-     - SLICE_SS
-     - ERROR_SS
-     - SPLIT_SS
+     - 2.726 ns
+     - 2.935 ns
+     - 7.12%
+     - 615 mV
    * - ff
-     - MODEL_FF
-     - SLICE_FF
-     - ERROR_FF
-     - SPLIT_FF
+     - 1.305 ns
+     - 1.388 ns
+     - 5.98%
+     - 798 mV
    * - sf
-     - MODEL_SF
-     - SLICE_SF
-     - ERROR_SF
-     - SPLIT_SF
+     - 2.186 ns
+     - 2.358 ns
+     - 7.30%
+     - 557 mV
    * - fs
-     - MODEL_FS
-     - SLICE_FS
-     - ERROR_FS
-     - SPLIT_FS
+     - 1.546 ns
+     - 1.649 ns
+     - 6.23%
+     - 901 mV
 
 The model is about 6% to 7% fast at every corner. The path run loads the
 decoder with one word line and the amplifiers with bitline capacitors, while
@@ -247,8 +250,10 @@ CPU time
 --------
 
 ``/usr/bin/time -v signoff sim signoff/regfile.toml model --corner ss`` took
-CPU_SS s of user time (column run about 8 s, path run 21 s, control run 30 s,
-slice read 16 s). With a planted fault that breaks the row path, the bench
+77 s of user time and 0.8 s of system time: 4.8 s for the column run, 19.4 s
+for the path run, 30.1 s for the control run and 20.9 s for the slice read.
+The other corners took 75 s (tt), 79 s (ff), 83 s (sf) and 96 s (fs) of user
+time, with other runs on the machine. With a planted fault that breaks the row path, the bench
 stops after the path run, about 26 s a corner.
 
 What the model leaves out
