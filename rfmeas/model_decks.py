@@ -22,7 +22,7 @@ STANDBY = (0.5e-9, 0.95e-9)
 # slice run, one read on both ports
 SLICE_STOP = FIRST_EDGE + 4.5e-9
 
-# control run, inputs flipped at a sweep of times after each rising edge
+# control run, inputs flipped at a sweep of times around each rising edge
 CTRL_FIRST = 1.0e-9
 CTRL_PERIOD = 3.0e-9
 CTRL_HIGH = 1.5e-9
