@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all generated check-generated sim bench measure-tests layout layout-png signoff test crossings timing noise clean
+.PHONY: all generated check-generated sim bench measure-tests layout layout-png signoff test crossings timing noise march traffic clean
 
 all: generated
 
@@ -64,6 +64,15 @@ timing: layout
 # input-referred noise estimate of the amplifier's input pair from .noise, every corner, outside CI
 noise:
 	signoff sim characterize/regfile.toml sa_noise --corner tt,ss,ff,sf,fs | tee build/noise.log
+
+# March C- and seeded random dual-port traffic on the model with the tt parameters, outside CI
+march:
+	$(PYTHON) -m rfmeas.logic march
+
+TRAFFIC_CYCLES ?= 100000
+TRAFFIC_SEED ?= 1
+traffic:
+	$(PYTHON) -m rfmeas.logic traffic --cycles $(TRAFFIC_CYCLES) --seed $(TRAFFIC_SEED)
 
 clean:
 	rm -rf build .pytest_cache
