@@ -15,7 +15,6 @@ AFTER_SENSE = 100e-12
 PRECHARGE_OFF = 0.9
 WORD_LINE_OPEN = 0.1
 AMPLIFIER_NODES = ("sl", "sl_n", "done")
-SETTLED = 0.1
 
 
 class NoEdge(Exception):
@@ -252,22 +251,31 @@ def interlock(record, opened, edges):
     return min(margins)
 
 
-def same_word_settle(record, cycles, edges):
-    """Latest time after the edge at which port B's output in a same-word cycle is
-    still more than 10% of VDD away from the level that it ends the cycle at."""
+def same_word_enable(record, cycles, edges):
+    """Latest time after the edge at which port B's bus driver can still turn on
+    while port A writes the word that it reads.
+
+    The driver turns on when an amplifier's completion gate trips and stays
+    off once sense enable falls, so this is the latest trip of port B's
+    completion gates in the cycle, or the fall of sense enable where none
+    trips.
+    """
     latest = None
     for index, cycle in enumerate(cycles):
         if cycle.b_read is None or cycle.b_read != cycle.a_write:
             continue
         start = edges[index]
         stop = edges[index + 1] if index + 1 < len(edges) else start + sequence.PERIOD
-        window = (record.time >= start) & (record.time < stop)
-        latest = latest or 0.0
+        rise = record.cross(probe("sae", "b"), True, start, stop)
+        fall = record.cross(probe("sae", "b"), False, rise, stop)
+        trips = []
         for bit in range(sequence.BITS):
-            level = record[probe("dout", "b", bit)][window]
-            away = np.nonzero(np.abs(level - level[-1]) > SETTLED * record.vdd)[0]
-            if away.size:
-                latest = max(latest, float(record.time[window][away[-1]]) - start)
+            try:
+                trips.append(record.cross(probe("done", "b", bit), True, rise, fall))
+            except NoEdge:
+                pass
+        moment = (max(trips) if trips else fall) - start
+        latest = moment if latest is None else max(latest, moment)
     if latest is None:
         raise MeasurementError("the sequence has no same-word cycle")
     return latest
@@ -322,8 +330,8 @@ def measure(waves, vdd):
     figures["one_node_mv"] = scaled(levels and levels[1], 1e3)
     figures["interlock_ps"] = scaled(attempt(interlock, record, open_rows(cycles), edges), 1e12)
 
-    # how late port B's output still moves while port A writes the word it reads
-    figures["same_word_settle_ns"] = same_word_settle(record, cycles, edges) * 1e9
+    # how late port B's output can still move while port A writes the word it reads
+    figures["same_word_enable_ns"] = scaled(attempt(same_word_enable, record, cycles, edges), 1e9)
     return figures
 
 

@@ -247,14 +247,28 @@ def test_missing_extracted_amplifier_node_fails(name):
         access.measure(waves, VDD)
 
 
-def test_same_word_output_settle_is_the_last_move_in_that_cycle():
+def same_word_record(trips):
+    """Access record whose port B amplifiers fire in the same-word cycle, bit by bit at `trips`."""
     waves = access_record()
     time = waves["time"]
     edge = sequence.edge_time(4)
-    # bit 2 of port B wanders to mid-rail and comes back 1.5 ns after the edge
-    moved = (time >= edge + 0.8e-9) & (time < edge + 1.5e-9)
-    waves["b_dout2"] = np.where(moved, VDD / 2, waves["b_dout2"])
-    figures = access.measure(waves, VDD)
-    assert figures["same_word_settle_ns"] == pytest.approx(1.5, abs=0.02)
-    # and an output that holds still settles at the edge
-    assert access.measure(access_record(), VDD)["same_word_settle_ns"] == pytest.approx(0.0, abs=0.01)
+    waves["xslice.sae_b"] = np.maximum(waves["xslice.sae_b"], pulse(time, edge + SENSE, edge + 7e-9))
+    for bit, trip in trips.items():
+        name = f"xslice.xcol{bit}.xper.xsa_b.done"
+        waves[name] = np.maximum(waves[name], pulse(time, edge + trip, edge + 7.2e-9))
+    return waves
+
+
+@pytest.mark.parametrize("first, second", [(1.0e-9, 6.0e-9), (6.0e-9, 1.0e-9)])
+def test_same_word_enable_is_the_latest_trip_in_either_order(first, second):
+    figures = access.measure(same_word_record({0: first, 3: second}), VDD)
+    assert figures["same_word_enable_ns"] == pytest.approx(6.0, abs=0.01)
+
+
+def test_same_word_enable_without_a_trip_is_the_fall_of_sense_enable():
+    figures = access.measure(same_word_record({}), VDD)
+    assert figures["same_word_enable_ns"] == pytest.approx(7.0, abs=0.01)
+
+
+def test_same_word_cycle_without_sense_enable_gives_no_figure():
+    assert math.isnan(access.measure(access_record(), VDD)["same_word_enable_ns"])
