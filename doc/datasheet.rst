@@ -26,13 +26,13 @@ from the real-number model.
 
 Note that ``signoff sim`` prints every slice figure as measured "on the
 schematic", because it labels a row by the configuration rather than by the
-cells that it extracted. The slice benches still run the extracted column
-whenever ``build/gds/rf_column_periphery.gds`` exists, which ``make layout``
-draws.
+cells that it extracted. The slice benches extract the column from
+``build/gds/rf_column_periphery.gds``, so you must run ``make layout`` before
+any bench.
 
 Each table names the run that printed it. A run named ``signoff sim
-signoff/regfile.toml BENCH --corner C`` was made on this branch, one bench at
-one corner at a time. A run named "CI at 2c1c252" is the CI run of ``bash
+signoff/regfile.toml BENCH --corner C`` was made on the design at commit
+db48e10, one bench at one corner at a time. A run named "CI at 2c1c252" is the CI run of ``bash
 .ci/run`` on a clean clone at commit 2c1c252, whose values are in
 ``build/signoff/regfile/spec/values.csv`` of that clone.
 
@@ -134,8 +134,8 @@ close at the rising edge, which captures ``A_CE``, ``B_CE``, ``A_WE``, both
 addresses and, in a write cycle, ``A_DIN``. The edge then turns precharge off
 on both ports and opens the selected word lines. Each port's replica word
 line fires its sense amplifiers, and every amplifier drives its output as soon
-as its latch has decided. The output stays driven until ``CLK`` falls and
-sense enable follows it down. From then until the next read on that port the
+as its latch has decided. The output stays driven until sense enable falls,
+1.1 to 2.4 ns after ``CLK`` falls. From then until the next read on that port the
 weak keeper holds the output at the value that was read, so an idle port, a
 port with its enable low and port A in a write cycle all keep their last read
 data. Port A's amplifiers do not fire in a write cycle.
@@ -217,8 +217,7 @@ Same-word write on port A
 
 When port B reads the word that port A writes in the same cycle, port B
 returns undefined data in the bits that change, and you must not use them.
-The bits that do not change read correctly, the write itself completes, and
-port B reads the new word in the next cycle. The bitlines of port B see the
+The write itself completes, and port B reads the new word in the next cycle. The bitlines of port B see the
 cell flip while they develop, so both bitlines of a changing bit fall, the
 split at sense enable is small and can have either sign, and the latch
 decides slowly. In the access runs, port B's completion gate (``done``) in
@@ -226,7 +225,10 @@ that cycle tripped up to 2.3 ns after the edge at tt and up to 6.1 ns at
 ss, which is after ``CLK`` has fallen. The bus driver stays enabled until
 sense enable falls (6.6 ns after the edge at tt, 7.4 ns at ss), so a changing
 bit of ``B_DOUT`` can still move until the end of the sense-enable pulse.
-Treat ``B_DOUT`` in a same-word cycle as unknown for the whole cycle.
+Treat those bits of ``B_DOUT`` as unknown from the edge of the same-word
+cycle until port B's next read, because the keeper holds whatever was driven
+last. The access bench changes every bit of the word in that cycle, so these
+runs show no bit that keeps its value.
 
 The access bench prints ``same_word_settle_ns``, the latest time after the
 edge at which port B's output in the same-word cycle is still more than 10%
@@ -554,11 +556,11 @@ shows.
 
    Smallest bitline split at sense enable against six sense-amplifier offset
    sigmas (30 seeds) at each corner, extracted column. Made from CI at
-   2c1c252 by ``build/venv/bin/python doc/plots.py --values
-   build/signoff/regfile/spec/values.csv``, run in that clone.
+   2c1c252 by ``build/venv/bin/python doc/plots.py --values CLONE/build/signoff/regfile/spec/values.csv``,
+   where ``CLONE`` is that run's clone.
 
 Cell ratios with both ports open
---------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 When both ports read one row, the pull-down of the low node fights two
 access devices at once. The cell uses minimum access devices (0.15 um), a
