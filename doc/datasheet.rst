@@ -135,10 +135,9 @@ addresses and, in a write cycle, ``A_DIN``. The edge then turns precharge off
 on both ports and opens the selected word lines. Each port's replica word
 line fires its sense amplifiers, and every amplifier drives its output as soon
 as its latch has decided. The output stays driven until sense enable falls,
-1.1 to 2.4 ns after ``CLK`` falls. From then until the next read on that port the
-weak keeper holds the output at the value that was read, so an idle port, a
-port with its enable low and port A in a write cycle all keep their last read
-data. Port A's amplifiers do not fire in a write cycle.
+1.1 to 2.4 ns after ``CLK`` falls. From then until the next read on that port
+the weak keeper holds the output at the value that was read, so a port with
+its enable low, and port A in a write cycle, keep their last read data. Port A's amplifiers do not fire in a write cycle.
 
 In a write, the write driver pulls one bitline of each pair low while the
 other is held at VDD, and the cell flips while the word line is open. The
@@ -217,10 +216,10 @@ Same-word write on port A
 
 When port B reads the word that port A writes in the same cycle, port B
 returns undefined data in the bits that change, and you must not use them.
-The write itself completes, and port B reads the new word in the next cycle. The bitlines of port B see the
-cell flip while they develop, so both bitlines of a changing bit fall, the
-split at sense enable is small and can have either sign, and the latch
-decides slowly. In the access runs, port B's completion gate (``done``) in
+The write itself completes, and port B reads the new word in the next cycle.
+Port B's bitlines see the cell flip while they develop, so both bitlines of a
+changing bit fall, the split at sense enable is small and can have either
+sign, and the latch decides slowly. In the access runs, port B's completion gate (``done``) in
 that cycle tripped up to 2.3 ns after the edge at tt and up to 6.1 ns at
 ss, which is after ``CLK`` has fallen. The bus driver stays enabled until
 sense enable falls (6.6 ns after the edge at tt, 7.4 ns at ss), so a changing
@@ -362,11 +361,11 @@ are estimates, so the total is an estimate as well.
      - 3,072 um2
      - estimated
    * - Decoders, clock generators and sense-enable chains
-     - 466 devices at 3.92 um2 each
+     - 466 devices at the drawn column's 3.92 um2 per device
      - 1,826 um2
      - estimated
    * - ``rf_ctrl``
-     - 15 kit cells of 383 um2 at 70% placement density
+     - 15 kit cells, 383 um2 of cell area at an assumed 70% placement density
      - 547 um2
      - estimated
    * - Whole macro
@@ -489,7 +488,7 @@ stays above six offset sigmas where the cell is slow (ss and sf) without
 wasting access time where it is fast. The slow edge of the chain is the
 replica bitline, discharged through four replica read paths built from the
 cell's access device, so it is an NMOS pull-down like the cell. The detector
-and the 120 fF sense-enable driver then rise through PMOS devices.
+that follows it and the sense-enable driver both rise through PMOS devices.
 
 .. list-table:: Sense-enable timing at each corner's own temperature, extracted column
    :header-rows: 1
@@ -546,9 +545,10 @@ the write driver and 13 to 16 fF of drawn wiring, so port A has the slower
 bitline and the smaller split.
 
 The chain does not track the cell fully. From tt to ss it slows by 1.51 times
-while the cell slows by 1.88 times, because the detector and driver edges are
-PMOS pull-ups. At sf the PMOS edges are fast and the cell is slow, so sf gives
-the smallest split. Even there the split is 23 offset sigmas of the same
+while the cell slows by 1.88 times. The two PMOS edges of the detector and
+driver are the likely cause, although the stages were not timed one by one.
+At sf the PMOS devices are fast and the cell is slow, so sf gives the
+smallest split. Even there the split is 23 offset sigmas of the same
 corner, against the six that the specification requires, as the figure below
 shows.
 
