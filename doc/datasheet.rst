@@ -294,6 +294,22 @@ as the row supply plus eight times the four columns.
      - 1.862 mW
      - 0.461 mW
      - 1.402 mW
+   * - ss
+     - 1.522 mW
+     - 0.374 mW
+     - 1.148 mW
+   * - ff
+     - 2.297 mW
+     - 0.567 mW
+     - 1.730 mW
+   * - sf
+     - 1.496 mW
+     - 0.370 mW
+     - 1.126 mW
+   * - fs
+     - 2.301 mW
+     - 0.567 mW
+     - 1.734 mW
    * - Limit at tt
      - 1.6 mW
      -
@@ -301,8 +317,9 @@ as the row supply plus eight times the four columns.
 
 The tt line is from ``signoff sim signoff/regfile.toml power --corner tt`` as
 given in ``doc/notes/extracted-power.rst``, and the other lines from
-``signoff sim signoff/regfile.toml power --corner C``. The specification's
-row of 1.6 mW at tt is missed. The drawn column's amplifier nodes and
+``signoff sim signoff/regfile.toml power --corner C``. Power follows the
+supply, because most of it is switched capacitance, so the 1.32 V corners are
+highest. The specification's row of 1.6 mW at tt is missed. The drawn column's amplifier nodes and
 sense-enable line carry 8 to 17 fF of wiring each, and the amplifiers take
 most of the column power. Three recorded attempts brought the figure from
 1.947 mW to 1.862 mW, and the row is on the list of open items in
@@ -662,7 +679,9 @@ while it decides.
      - 16.9 mV
      - 33.3
 
-The noise column was printed by ``make noise``. The offset sigma and the
+The noise column was printed by ``make noise`` (``noise_mv``), and ``signoff
+sim characterize/regfile.toml sa_noise --corner tt`` gave the same 2.68 mV
+again on the design at commit db48e10. The offset sigma and the
 split are from CI at 2c1c252 (``sa_offset`` and ``access`` benches on the
 extracted column), and the two are added as independent sigmas. The noise
 is at most a quarter of the offset sigma (at ff) and raises the combined
