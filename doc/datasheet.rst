@@ -403,6 +403,11 @@ of a floorplan and the wiring between blocks. Note that the column periphery
 is about three quarters of the macro, because it is 154.4 um tall against an
 array of 32 um.
 
+.. figure:: rf_column_periphery.png
+
+   The drawn column periphery, drawn from the kit's device cells. Made by
+   ``make layout-png``.
+
 Design choices at 1.2 V
 -----------------------
 
@@ -493,7 +498,7 @@ half the smallest split at ss (371 mV from the access run at ss).
    .end
 
 At 1.08 V and ss the latch keeps 173 mV above its two thresholds, which is
-the tightest case. The margin moves one for one with the supply, and the
+the tightest case. The margin moves nearly one for one with the supply, and the
 bitline common mode barely changes it because the input pair stays in the
 linear region.
 
