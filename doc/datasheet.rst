@@ -405,8 +405,8 @@ array of 32 um.
 
 .. figure:: rf_column_periphery.png
 
-   The drawn column periphery, drawn from the kit's device cells. Made by
-   ``make layout-png``.
+   The column periphery as drawn from the kit's device cells, 3.02 um by
+   154.4 um. Made by ``make layout-png``.
 
 Design choices at 1.2 V
 -----------------------
