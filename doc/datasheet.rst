@@ -219,9 +219,9 @@ returns undefined data in the bits that change, and you must not use them.
 The write itself completes, and port B reads the new word in the next cycle.
 Port B's bitlines see the cell flip while they develop, so both bitlines of a
 changing bit fall, the split at sense enable is small and can have either
-sign, and the latch decides slowly. In the access runs, port B's completion gate (``done``) in
-that cycle tripped up to 2.3 ns after the edge at tt and up to 6.1 ns at
-ss, which is after ``CLK`` has fallen. The bus driver stays enabled until
+sign, and the latch decides slowly. In the access runs, port B's completion
+gate (``done``) in that cycle tripped up to 2.3 ns after the edge at tt and up
+to 6.1 ns at ss, which is after ``CLK`` has fallen. The bus driver stays enabled until
 sense enable falls (6.6 ns after the edge at tt, 7.4 ns at ss), so a changing
 bit of ``B_DOUT`` can still move until the end of the sense-enable pulse.
 Treat those bits of ``B_DOUT`` as unknown from the edge of the same-word
