@@ -229,52 +229,45 @@ cycle until port B's next read, because the keeper holds whatever was driven
 last. The access bench changes every bit of the word in that cycle, so these
 runs show no bit that keeps its value.
 
-The access bench prints ``same_word_settle_ns``, the latest time after the
-edge at which port B's output in the same-word cycle is still more than 10%
-of VDD from the level at which it ends the cycle. Note that in this bench
-port B's previous output already equals the word being written, so the
-figure shows only that no output left the new word. It does not bound an
-output that starts from the old level.
+The access bench prints ``same_word_enable_ns``, the latest time after the
+edge at which port B's bus driver can still turn on in the same-word cycle:
+the latest trip of port B's completion gates, or the fall of sense enable
+where none trips.
 
 .. list-table:: Port B in the same-word cycle, extracted column
    :header-rows: 1
 
    * - Corner
-     - ``same_word_settle_ns`` (0 C / 85 C)
-     - Latest ``done`` trip, same-word cycle (0 C / 85 C)
+     - ``same_word_enable_ns`` (0 C / 85 C)
      - ``done`` trip in a normal read of the same row (0 C / 85 C)
      - Sense enable falls (0 C / 85 C)
    * - tt
-     - 0 / 0
      - 2.29 / 2.22 ns
      - 1.35 / 1.47 ns
      - 6.56 / 6.64 ns
    * - ss
-     - 0 / 0
      - 6.05 / 4.38 ns
      - 2.06 / 2.13 ns
      - 7.36 / 7.43 ns
    * - ff
-     - 0 / 0
      - 1.28 / 1.37 ns
      - 0.94 / 1.05 ns
      - 6.11 / 6.19 ns
    * - sf
-     - 0 / 0
      - 4.13 / 3.38 ns
      - 1.71 / 1.80 ns
      - 6.93 / 6.98 ns
    * - fs
-     - 0 / 0
      - 1.56 / 1.65 ns
      - 1.11 / 1.24 ns
      - 6.31 / 6.41 ns
 
-All times are from the rising edge. The first column was printed by ``signoff
-sim signoff/regfile.toml access --corner C``. The others were read from the
-``access.dat`` records of the same runs (``xsa_b_done`` of bits 0 to 3 at
-VDD/2 after sense enable, in cycle 4 and in the read of row 15 in cycle 5,
-and ``sae_b`` falling through VDD/2).
+All times are from the rising edge, read from the ``access.dat`` records of
+``signoff sim signoff/regfile.toml access --corner C`` at commit db48e10
+(``xsa_b_done`` of bits 0 to 3 at VDD/2 after sense enable, in cycle 4 and in
+the read of row 15 in cycle 5, and ``sae_b`` falling through VDD/2). The
+access bench prints the first column as ``same_word_enable_ns`` from the
+same records since the following commit.
 
 Power
 -----
