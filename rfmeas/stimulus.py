@@ -34,6 +34,19 @@ def pin_levels(cycle):
     return levels
 
 
+def start_levels():
+    """Pin levels at time zero: idle, but with A_WE high.
+
+    The columns' data latches open only while A_WE is high, so a bench that
+    never writes would leave them at whatever the operating point gives, and
+    that can be mid-rail with their inverters conducting. A_WE high until the
+    first input change lets them take A_DIN while reset is still low.
+    """
+    levels = pin_levels(sequence.Cycle())
+    levels["a_we"] = 1
+    return levels
+
+
 def waveforms(cycles):
     """Breakpoints (time, level) of every pin, levels before the bench inverters."""
     points = {pin: [] for pin in PINS}
@@ -48,10 +61,10 @@ def waveforms(cycles):
     points["rst_n"] = [(0.0, 0), (RESET_RELEASE, 0), (RESET_RELEASE + EDGE, 1)]
 
     # data pins change shortly after the edge that ends the previous cycle
-    previous = pin_levels(sequence.Cycle())
+    previous = start_levels()
     for pin in PINS[2:]:
         points[pin].append((0.0, previous[pin]))
-    for index, cycle in enumerate(cycles):
+    for index, cycle in enumerate(cycles or [sequence.Cycle()]):
         change = INPUT_DELAY if index == 0 else sequence.edge_time(index - 1) + INPUT_DELAY
         levels = pin_levels(cycle)
         for pin in PINS[2:]:

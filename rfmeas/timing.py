@@ -128,7 +128,7 @@ def pin_breakpoints(case):
     points["rst_n"] = [("0", 0), (seconds(stimulus.RESET_RELEASE), 0), (seconds(stimulus.RESET_RELEASE + EDGE), 1)]
 
     # Inputs, each changing after the edge that ends the previous cycle
-    previous = stimulus.pin_levels(Cycle())
+    previous = stimulus.start_levels()
     for pin in stimulus.PINS[2:]:
         points[pin] = [("0", previous[pin])]
     for index, cycle in enumerate(cycles):

@@ -53,3 +53,13 @@ def test_other_benches_keep_fixed_levels():
     cycles, start = sequence.power()
     lines = stimulus.driver_lines(cycles) + stimulus.initial_state_lines(start)
     assert not any("level" in line or "flip" in line for line in lines)
+
+
+def test_write_enable_starts_high_and_falls_at_the_first_input_change():
+    standby_pins = stimulus.waveforms([])
+    assert standby_pins["a_we"] == [(0.0, 1), (sequence.INPUT_DELAY, 1), (sequence.INPUT_DELAY + sequence.EDGE, 0)]
+    cycles, _ = sequence.power()
+    assert stimulus.waveforms(cycles)["a_we"][:3] == standby_pins["a_we"]
+    # a bench that writes first keeps A_WE high
+    first_read = sequence.edge_time(15) + sequence.INPUT_DELAY
+    assert stimulus.waveforms(sequence.pattern())["a_we"][:2] == [(0.0, 1), (first_read, 1)]
