@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all generated check-generated sim bench measure-tests layout layout-png signoff test crossings clean
+.PHONY: all generated check-generated flow sim bench measure-tests layout layout-png signoff test crossings clean
 
 all: generated
 
@@ -13,10 +13,16 @@ all: generated
 generated:
 	$(PYTHON) netlist/gen_netlists.py
 	$(PYTHON) -m rfmeas.stimulus
+	$(PYTHON) flow/ctrl_spice.py
 
 # the committed copies must equal what the generators write
 check-generated: generated
-	git diff --exit-code -- netlist benches/stim
+	git diff --exit-code -- netlist benches/stim cells/rf_ctrl.spice
+
+# the control logic through the stock flow, keeping its routed netlist and SPICE
+flow:
+	$(PYTHON) flow/flow_bench.py --update
+	$(PYTHON) flow/ctrl_spice.py
 
 # the slice's pattern bench at one corner, printing its figures
 sim: layout
