@@ -90,20 +90,20 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10
   meas tran q9 find v(b_addr_q1) at=6.5n
   meas tran q10 find v(b_addr_q2) at=6.5n
   meas tran q11 find v(b_addr_q3) at=6.5n
-  let wrong = (q1 < half) + (q2 < half) + (q3 < half) + (q4 > half) + (q5 < half) + (q6 > half)
-  let wrong = wrong + (q7 < half) + (q8 > half) + (q9 < half) + (q10 > half) + (q11 < half)
+  let wrong = (q1 lt half) + (q2 lt half) + (q3 lt half) + (q4 gt half) + (q5 lt half) + (q6 gt half)
+  let wrong = wrong + (q7 lt half) + (q8 gt half) + (q9 lt half) + (q10 gt half) + (q11 lt half)
 
   if $step = 0
-    if wrong = 0
+    if wrong eq 0
       let bad = 1
     end
   else
     if $step = 1
-      if wrong > 0
+      if wrong gt 0
         let bad = 1
       end
     else
-      if wrong > 0
+      if wrong gt 0
         let early = change
       else
         let late = change

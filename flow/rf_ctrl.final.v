@@ -61,9 +61,7 @@ module rf_ctrl (a_ce,
  wire net14;
  wire net15;
  wire net31;
- wire clknet_0__0_;
  wire _0__regs;
- wire clknet_1_0__leaf__0_;
  wire clknet_0__0__regs;
  wire clknet_1_0__leaf__0__regs;
  wire clknet_1_1__leaf__0__regs;
@@ -73,8 +71,8 @@ module rf_ctrl (a_ce,
     .C(net13),
     .Y(_0_),
     .D(net14));
- sg13g2_and2_1 _2_ (.A(net6),
-    .B(clknet_1_0__leaf__0_),
+ sg13g2_and2_2 _2_ (.A(net6),
+    .B(_0_),
     .X(net27));
  sg13g2_dlhrq_1 \a_addr_q[0]$_DLATCH_NN0_  (.D(net1),
     .GATE(clknet_1_0__leaf__0__regs),
@@ -120,12 +118,8 @@ module rf_ctrl (a_ce,
     .GATE(clknet_1_1__leaf__0__regs),
     .RESET_B(net31),
     .Q(net26));
- sg13g2_buf_4 clkbuf_0__0_ (.X(clknet_0__0_),
-    .A(_0_));
  sg13g2_buf_4 clkbuf_0__0__regs (.X(clknet_0__0__regs),
     .A(_0__regs));
- sg13g2_buf_4 clkbuf_1_0__f__0_ (.X(clknet_1_0__leaf__0_),
-    .A(clknet_0__0_));
  sg13g2_buf_4 clkbuf_1_0__f__0__regs (.X(clknet_1_0__leaf__0__regs),
     .A(clknet_0__0__regs));
  sg13g2_buf_4 clkbuf_1_1__f__0__regs (.X(clknet_1_1__leaf__0__regs),
