@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all generated check-generated sim bench measure-tests layout layout-png signoff test crossings timing noise march traffic clean
+.PHONY: all generated check-generated flow sim bench measure-tests layout layout-png signoff test crossings timing noise march traffic clean
 
 all: generated
 
@@ -14,10 +14,16 @@ generated:
 	$(PYTHON) netlist/gen_netlists.py
 	$(PYTHON) -m rfmeas.stimulus
 	$(PYTHON) -m rfmeas.timing
+	$(PYTHON) flow/ctrl_spice.py
 
 # the committed copies must equal what the generators write
 check-generated: generated
-	git diff --exit-code -- netlist benches/stim benches/timing
+	git diff --exit-code -- netlist benches/stim benches/timing cells/rf_ctrl.spice
+
+# the control logic through the stock flow, keeping its routed netlist and SPICE
+flow:
+	$(PYTHON) flow/flow_bench.py --update
+	$(PYTHON) flow/ctrl_spice.py
 
 # the slice's pattern bench at one corner, printing its figures
 sim: layout
