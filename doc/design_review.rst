@@ -269,7 +269,8 @@ Review of the plan for the drawn column, the model and the logic
      - misses a row
      - The split sets the latch's resolution time and whether the read is
        correct, and is no delay term.
-     - Not built yet. The model is an open row of ``signoff/pending``.
+     - model bench at five corners, row ``model_agreement`` (6.0% at tt,
+       7.3% at the worst corner, sf), ``doc/notes/model.rst``
    * - V4
      - A planted fault that inverts ``sae`` made the measurement raise, which
        is an error and no catch.
@@ -278,7 +279,9 @@ Review of the plan for the drawn column, the model and the logic
        and a measurement exits non-zero only for a missing or garbled
        record.
      - ``tests/test_access.py``, offset bench, faults of
-       ``signoff/column.toml``
+       ``signoff/column.toml``, and the chain fault of
+       ``signoff/regfile.toml``, which turns ``model.access_error_pct`` to
+       nan and so fails ``model_agreement``
    * - V5
      - The model's setup and hold came from a run outside CI, and the flow's
        setup slack times the latches against their own closing edge, not
@@ -287,5 +290,6 @@ Review of the plan for the drawn column, the model and the logic
      - The model bench derives setup and hold from CLK to the latches
        closed, address to predecode and CLK to the word-line gate on the
        routed ``rf_ctrl``.
-     - Not built yet. The model and the routed ``rf_ctrl`` are open rows of
-       ``signoff/pending``.
+     - model bench on the routed ``rf_ctrl`` at every corner (setup and
+       hold printed with ``access_error_pct``), ``ctrl_close`` bench at every
+       corner, and ``make timing`` on the slice for the datasheet
