@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all generated check-generated flow sim bench measure-tests layout layout-png signoff test crossings timing noise march traffic clean
+.PHONY: all generated check-generated flow sim bench measure-tests layout layout-png signoff test crossings timing noise ctrl-close march traffic clean
 
 all: generated
 
@@ -70,6 +70,10 @@ timing: layout
 # input-referred noise estimate of the amplifier's input pair from .noise, every corner, outside CI
 noise:
 	signoff sim characterize/regfile.toml sa_noise --corner tt,ss,ff,sf,fs | tee build/noise.log
+
+# the routed rf_ctrl's capture latches and data-latch clock closing, at ss and ff, outside CI
+ctrl-close:
+	signoff sim characterize/regfile.toml ctrl_close --corner ss,ff | tee build/ctrl_close.log
 
 # March C- and seeded random dual-port traffic on the model with the tt parameters, outside CI
 march:

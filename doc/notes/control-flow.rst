@@ -143,7 +143,10 @@ margin is 0.5 ns less that time, both taken at VDD/2 on the pins.
 columns' data latches before A_DIN may change. The figures were printed by
 ``signoff sim signoff/regfile.toml ctrl_close --corner ss`` and
 ``--corner ff``, before on the hand-written netlist and after on the routed
-one.
+one. The bench has no row and took about 117 s of CPU time at ss, so it now
+runs outside CI from ``characterize/regfile.toml`` (``make ctrl-close``).
+In CI the model bench prints the latches' hold at every corner, which moves
+when they close late.
 
 .. list-table::
    :header-rows: 1
