@@ -36,12 +36,17 @@ def slack_report(work):
         log.write(run.stdout + run.stderr)
     if run.returncode != 0:
         raise RuntimeError(f"report.tcl failed, see {work}/report.log")
+    return read_report(run.stdout, f"{work}/report.log")
+
+
+def read_report(text, where="the report"):
+    """Slack lines of both corners and the antenna count from report.tcl's output."""
     slacks = {}
-    for corner, setup, hold in re.findall(r"^slack (\w+) setup (\S+) hold (\S+)$", run.stdout, re.M):
+    for corner, setup, hold in re.findall(r"^slack (\w+) setup (\S+) hold (\S+)$", text, re.M):
         slacks[corner] = (float(setup), float(hold))
-    antenna = re.search(r"^antenna_nets (\d+)$", run.stdout, re.M)
+    antenna = re.search(r"^antenna_nets (\d+)$", text, re.M)
     if set(slacks) != {"slow", "fast"} or not antenna:
-        raise RuntimeError(f"slack or antenna lines missing, see {work}/report.log")
+        raise RuntimeError(f"slack or antenna lines missing, see {where}")
     return slacks, int(antenna.group(1))
 
 
