@@ -684,3 +684,85 @@ split are from CI at 2c1c252 (``sa_offset`` and ``access`` benches on the
 extracted column), and the two are added as independent sigmas. The noise
 is at most a quarter of the offset sigma (at ff) and raises the combined
 sigma by at most 3.2%, so the split stays above 23 sigmas at every corner.
+
+Real-number model
+-----------------
+
+``model/rf_regfile.sv`` is a real-number SystemVerilog model of the whole
+macro with the macro's ports. Compile it with ``rtl/rf_ctrl.sv``, which it
+instantiates for the capture latches, and give it the parameters of one
+corner, as ``model/params_tt.svh`` holds them for tt (``iverilog -g2012``
+reads both). Its read access is the sum of CLK to word line, word line to
+sense enable, the latch's resolution and the output stage into 50 fF. The
+bitline split at sense enable sets the resolution time and whether a read is
+correct, and a read whose split is below six offset sigmas returns X. Port B
+returns X in the bits that a same-word write on port A changes, and an input
+that moves inside its setup and hold window gives X on that port's outputs.
+``doc/notes/model.rst`` gives the equations and where each parameter comes
+from.
+
+The model bench (``signoff sim signoff/regfile.toml model --corner C``) sets
+the parameters from block runs at the corner, simulates the model in Icarus,
+and compares its read access time with one read of the transistor-level
+slice at the same corner. The specification holds the difference to 15%.
+
+.. list-table:: Model against transistors, read access, extracted column
+   :header-rows: 1
+
+   * - Corner
+     - Model
+     - Transistors
+     - Error
+   * - tt
+     - 1.760 ns
+     - 1.873 ns
+     - 6.05%
+   * - ss
+     - 2.726 ns
+     - 2.935 ns
+     - 7.12%
+   * - ff
+     - 1.305 ns
+     - 1.388 ns
+     - 5.98%
+   * - sf
+     - 2.186 ns
+     - 2.358 ns
+     - 7.30%
+   * - fs
+     - 1.546 ns
+     - 1.649 ns
+     - 6.23%
+
+Use the model for the logic around the macro and for long records, such as
+the March C- and the random traffic of ``doc/notes/model-records.rst``, which
+read back correctly. Its energy per read comes from a block run with one
+cell and lumped bitlines in each column (11.1 pJ a cycle of both ports at
+tt, 1.11 mW at 100 MHz), well below the power bench's 1.86 mW, so take power
+from the power table above and not from the model.
+
+Control logic
+-------------
+
+The capture latches and the data-latch clock (``rtl/rf_ctrl.sv``) go through
+the kit's stock OpenROAD flow, and the slice simulates SPICE typed from the
+routed netlist, with its clock tree and port buffers. ``doc/notes/control-flow.rst``
+gives the settings.
+
+.. list-table:: Stock flow on rf_ctrl, from ``signoff sim signoff/regfile.toml flow``
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - Routing and antenna violations
+     - 0
+   * - Worst setup slack, slow and fast Liberty with a 5% derate
+     - 0.322 ns
+   * - Worst hold slack, slow and fast Liberty with a 5% derate
+     - 0.141 ns
+   * - Cells
+     - 46 (11 reset latches), 636.9 um2 of cell area
+
+Note that the flow times the latches against their own enable, not against
+the word-line gate of the clock generators. The setup and hold in the next
+section are the ones to design to.
