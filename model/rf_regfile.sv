@@ -124,30 +124,24 @@ module rf_regfile #(
 
     // Put a word on one port's bus. Rising and falling bits settle at their own
     // times; unknown bits appear at the earlier of the two.
-    task automatic drive_a(input logic [31:0] word);
-        real early, late;
-        early = (T_OUT_RISE < T_OUT_FALL) ? T_OUT_RISE : T_OUT_FALL;
-        late = (T_OUT_RISE < T_OUT_FALL) ? T_OUT_FALL : T_OUT_RISE;
-        #(T_RESOLVE + early);
+    localparam real T_OUT_EARLY = (T_OUT_RISE < T_OUT_FALL) ? T_OUT_RISE : T_OUT_FALL;
+    localparam real T_OUT_LATE = (T_OUT_RISE < T_OUT_FALL) ? T_OUT_FALL : T_OUT_RISE;
+
+    function automatic logic [31:0] early_word(input logic [31:0] word, input logic [31:0] bus);
         for (int bit_index = 0; bit_index < 32; bit_index++)
             if (word[bit_index] === 1'bx || (word[bit_index] === (T_OUT_RISE <= T_OUT_FALL)))
-                A_DOUT[bit_index] = word[bit_index];
-        #(late - early);
-        for (int bit_index = 0; bit_index < 32; bit_index++)
-            A_DOUT[bit_index] = word[bit_index];
+                bus[bit_index] = word[bit_index];
+        return bus;
+    endfunction
+
+    task automatic drive_a(input logic [31:0] word);
+        #(T_RESOLVE + T_OUT_EARLY) A_DOUT = early_word(word, A_DOUT);
+        #(T_OUT_LATE - T_OUT_EARLY) A_DOUT = word;
     endtask
 
     task automatic drive_b(input logic [31:0] word);
-        real early, late;
-        early = (T_OUT_RISE < T_OUT_FALL) ? T_OUT_RISE : T_OUT_FALL;
-        late = (T_OUT_RISE < T_OUT_FALL) ? T_OUT_FALL : T_OUT_RISE;
-        #(T_RESOLVE + early);
-        for (int bit_index = 0; bit_index < 32; bit_index++)
-            if (word[bit_index] === 1'bx || (word[bit_index] === (T_OUT_RISE <= T_OUT_FALL)))
-                B_DOUT[bit_index] = word[bit_index];
-        #(late - early);
-        for (int bit_index = 0; bit_index < 32; bit_index++)
-            B_DOUT[bit_index] = word[bit_index];
+        #(T_RESOLVE + T_OUT_EARLY) B_DOUT = early_word(word, B_DOUT);
+        #(T_OUT_LATE - T_OUT_EARLY) B_DOUT = word;
     endtask
 
     // port A cycle
