@@ -83,7 +83,7 @@ The whole CI run on a clean clone with 8 cores took 1,455 s of wall time and 10,
 
 ## Building and checking
 
-You need ngspice, KLayout with its Python module, Magic, netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, so the macro is not signed off yet.
+You need ngspice, KLayout with its Python module, Magic, netgen, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest (and matplotlib for the datasheet's plots), and `signoff`, the project's sign-off command. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, so the macro is not signed off yet.
 
 | Command | What it does |
 |---|---|
@@ -92,20 +92,29 @@ You need ngspice, KLayout with its Python module, Magic, netgen, the IHP SG13G2 
 | `make layout` | Draws `build/gds/rf_column_periphery.gds` and checks LU.b and the wide-metal spacing on it |
 | `make test` | Generated files against the generators, measurement tests, the layout, then `signoff run` on every configuration in `signoff/` |
 | `make crossings` | Each block's shortest bench at the crossings of the specified ranges, outside CI (see `doc/crossings.rst`) |
+| `make timing` | Setup and hold of every input and the shortest clock high and low, bisected on the slice at tt and ss, outside CI (results in `doc/timing_results.rst`) |
+| `make noise` | The sense amplifier's input-referred noise estimate from `.noise` at the five corners, outside CI |
+| `make ctrl-close` | The routed control logic's latches closing against the input change, at ss and ff, outside CI |
+| `make march`, `make traffic` | March C- and 100,000 cycles of seeded random dual-port traffic on the real-number model, outside CI (see `doc/notes/model-records.rst`) |
+| `make flow` | The control logic through the stock OpenROAD flow, renewing `flow/rf_ctrl.final.v` and `cells/rf_ctrl.spice` |
 | `bash .ci/run` | What CI runs: installs the tools and calls `make test` |
 
-The slice netlists in `netlist/` and the bench stimulus in `benches/stim/` are written by `netlist/gen_netlists.py` and `python3 -m rfmeas.stimulus`, and `make test` fails when the committed copies differ from what they write.
+The slice netlists in `netlist/`, the bench stimulus in `benches/stim/`, the timing decks in `benches/timing/` and the control logic's SPICE in `cells/rf_ctrl.spice` are written by `netlist/gen_netlists.py`, `python3 -m rfmeas.stimulus`, `python3 -m rfmeas.timing` and `flow/ctrl_spice.py` (from the routed netlist `flow/rf_ctrl.final.v`, which the flow writes), and `make test` fails when the committed copies differ from what they write.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One hand-written SPICE subcircuit a block |
+| `cells/` | One hand-written SPICE subcircuit a block, and the control logic's SPICE typed from its routed netlist |
+| `rtl/` | The control logic in SystemVerilog |
+| `model/` | The real-number SystemVerilog model of the macro and its tt parameters |
+| `flow/` | The stock OpenROAD flow's settings and constraints for the control logic, its routed netlist and the script that types its SPICE |
 | `layout/` | KLayout script that draws the column periphery from the kit's device cells, and the check of LU.b and the wide-metal spacing |
 | `netlist/` | Column and slice netlists, typed out by a script |
-| `benches/` | ngspice decks of the seven slice benches and the column's offset bench |
-| `rfmeas/` | Waveform measurements that the benches call as post steps |
-| `tests/` | Tests of the measurements |
+| `benches/` | ngspice decks of the slice benches, the column's offset bench, the timing decks and the noise estimate |
+| `rfmeas/` | Waveform measurements that the benches call as post steps, and the model and logic benches |
+| `tests/` | Tests of the measurements and scripts, the logic testbenches, and the planted faults |
 | `signoff/` | Sign-off configurations (the macro and the drawn column), locked limits and the list of open items |
 | `crossings/` | Configurations of the range crossings, run by `make crossings` outside CI |
-| `doc/` | Design review, CI time budget, range crossings, notes on design failures, and the layout picture with its script |
+| `characterize/` | Configuration of the characterisation benches that run outside CI |
+| `doc/` | Datasheet, design review, CI time budget, range crossings, notes on design failures, and the plots and layout picture with their scripts |
