@@ -21,8 +21,8 @@ columns. In every slice bench the column periphery (``rf_column_periphery``)
 is extracted from its drawn layout, and the cells, decoders, clock
 generators, sense-enable chains and control stay schematic with estimated
 wire loads. Such figures are labelled *extracted column* below. Figures of a
-block alone on its schematic are labelled *schematic*. No figure here comes
-from the real-number model.
+block alone on its schematic are labelled *schematic*. Only the section on the
+real-number model quotes the model, and it says so.
 
 Note that ``signoff sim`` prints every slice figure as measured "on the
 schematic", because it labels a row by the configuration rather than by the
@@ -210,6 +210,68 @@ runs, over every cycle after the first. Every read of these runs was correct
    ``A_DOUT[0]``. Made by ``signoff sim signoff/regfile.toml access --corner
    tt`` and then ``build/venv/bin/python doc/plots.py --access
    build/signoff/regfile.sim.access/spec/access/tt_temp_85/access.dat``.
+
+Input timing
+------------
+
+``make timing`` finds each input's setup and hold, and the shortest clock
+high and low phases, on the slice with the extracted column. For each input
+it bisects the time at which that input changes against the rising ``CLK``
+edge, in six runs, until the slice reads or writes wrong data, and it keeps
+the last time that still worked. Every input and ``CLK`` comes through a kit
+inverter with 100 ps ramps, and each time is taken between the ramps at the
+inverters' inputs. The resolution is 31 ps for setup, 23 ps for hold and
+44 ps for the clock phases. A negative setup means that the input may still
+arrive that long after the edge. The address of a write is checked with the
+row that it leaves behind read back, so an old word line that opens for a
+moment and writes into that row counts as a failure.
+
+.. include:: timing_results.rst
+
+The table was written by ``make timing`` on the design at commit 09886af
+(the routed ``rf_ctrl``), at tt and at ss, the slowest corner. The clock-high
+search at tt never failed within its range, so the shortest high phase there
+is below 0.24 ns.
+
+.. list-table:: Input timing to design to, worst of tt and ss, extracted column
+   :header-rows: 1
+
+   * - Input
+     - Setup before the rising edge
+     - Hold after the rising edge
+   * - ``A_ADDR``, ``B_ADDR``
+     - 0.03 ns
+     - 0.30 ns
+   * - ``A_CE``, ``B_CE``
+     - 0 ns (measured -0.22 ns)
+     - 0.39 ns
+   * - ``A_DIN``
+     - 0.38 ns
+     - 0.11 ns
+   * - ``A_WE``
+     - 0.72 ns
+     - 0.04 ns
+   * - ``CLK`` high
+     - at least 0.38 ns
+     -
+   * - ``CLK`` low
+     - at least 2.0 ns
+     -
+
+Every hold is shorter than 0.5 ns, so you can change any input from 0.5 ns
+after the rising edge, and every setup is met by an input that is stable
+0.75 ns before the next edge. ``A_WE`` needs the longest setup, because the
+columns' data latches open only while it is high, so it must arrive in time
+for them to take ``A_DIN``. Do not rely on the negative setups of the
+enables: the flow does not time them, and the model takes a setup below zero
+as zero. The shortest clock low grows from 1.25 ns at tt to 2.0 ns at ss,
+where the amplifiers' latch reset is slow (``doc/notes/latch-reset-margin.rst``).
+
+The model bench prints its own setup and hold at every corner
+(``doc/notes/model.rst``), from a block run of ``rf_ctrl`` with the column
+latches, and the model uses them to flag a violation. They are not the same
+figures as these slice results, and the slice results are the ones to
+design to.
 
 Same-word write on port A
 -------------------------
