@@ -36,7 +36,7 @@ vwd vdd_wd 0 {vdd}
 + v(xslice.xcol2.xper.xsa_a.done) v(xslice.xcol3.xper.xsa_a.done) v(xslice.xcol0.xper.xsa_b.done)
 + v(xslice.xcol1.xper.xsa_b.done) v(xslice.xcol2.xper.xsa_b.done) v(xslice.xcol3.xper.xsa_b.done)
 .option klu
-.tran 20p 80n 0 200p
+.tran 20p 71n 0 200p
 
 .control
 run

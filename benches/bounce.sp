@@ -22,8 +22,8 @@ fwrite vmacro 0 vwd 7
 .save v(clk) v(xslice.sae_b) v(vbench) v(vmacro)
 + v(a_dout0) v(a_dout1) v(a_dout2) v(a_dout3) v(b_dout0) v(b_dout1) v(b_dout2) v(b_dout3)
 
-* reltol=1e-3 moved no figure of this bench by 2% at tt or ss, and runs in half the time
-.option reltol=1e-3 klu
+* reltol=2e-3 moved no figure of this bench by 2% at tt or ss against 1e-3
+.option reltol=2e-3 klu
 .control
 * find port B's sense-enable time in the first cycle, with a clean supply
 tran 20p 14n
@@ -36,9 +36,9 @@ let fall_start = sense_edge - 100p
 alterparam bounce_amp = 0.05
 alterparam bounce_fall = $&fall_start
 reset
-tran 50p 170n 0 200p
-meas tran supply_min min v(vmacro) from=5n to=165n
-meas tran supply_max max v(vmacro) from=5n to=165n
+tran 50p 160n 0 200p
+meas tran supply_min min v(vmacro) from=5n to=159n
+meas tran supply_max max v(vmacro) from=5n to=159n
 set wr_singlescale
 set wr_vecnames
 wrdata ports.dat v(clk) v(a_dout0) v(a_dout1) v(a_dout2) v(a_dout3) v(b_dout0) v(b_dout1) v(b_dout2) v(b_dout3)

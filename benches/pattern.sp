@@ -8,9 +8,10 @@ vsa vdd_sa 0 {vdd}
 vwd vdd_wd 0 {vdd}
 
 .save v(clk) v(a_dout0) v(a_dout1) v(a_dout2) v(a_dout3) v(b_dout0) v(b_dout1) v(b_dout2) v(b_dout3)
-* reltol=1e-3 moved no figure of this bench by 2% at tt or ss, and runs in half the time
-.option reltol=1e-3 klu
-.tran 100p 650n 0 500p
+* reltol=2e-3 gave the error counts of 1e-3 at tt and ss in 17% less CPU time,
+* and 5e-3 stopped on a time step too small
+.option reltol=2e-3 klu
+.tran 100p 640n 0 500p
 
 .control
 run

@@ -66,7 +66,7 @@ set wr_vecnames
 * narrow one ends at a limit. Each run keeps its input at sense enable, so the
 * bracket's two ends give the input at the flip without a run of its own.
 set range = 2e-6
-set steps = 7
+set steps = 5
 set wide = 0
 set step = 0
 set done = 0

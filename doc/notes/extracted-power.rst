@@ -24,7 +24,9 @@ nodes. The sense-enable lines of both ports, with their wiring in 32
 columns and their drivers, take about a quarter of the row supply's power.
 
 Three attempts are recorded below. The row is still missed, with 1.86 mW at
-tt as its best figure, and it stays on the list of open items.
+tt as its best figure, and it stays on the list of open items. With the
+control logic typed from its routed netlist, the CI run at commit 07c617f
+printed 1.884 mW.
 
 Attempt 1, Metal3 risers
 ------------------------

@@ -32,11 +32,11 @@ Offset search
 Each seed's offset is found by bisecting a read current injected on one
 bitline of port B before sense enable, and reading the bitline difference at
 sense enable where the amplifier's decision changes. The search first covers
-plus or minus 2 uA in seven runs and keeps the bitline difference of every
+plus or minus 2 uA in five runs and keeps the bitline difference of every
 run, so the two ends of the last bracket give the offset without a run of its
 own. Only a seed whose decision never changes within 2 uA is searched again
 over plus or minus 8 uA in ten runs. The earlier search took ten runs over
-8 uA and an eleventh at the midpoint, so a seed now takes seven runs in place
+8 uA and an eleventh at the midpoint, so a seed now takes five runs in place
 of eleven.
 
 Against the CI run at commit 2c1c252, which used the earlier search, the
@@ -45,3 +45,12 @@ moved from 16.17 to 16.20 mV at tt and from 13.13 to 13.12 mV at ss
 (``signoff sim signoff/regfile.toml sa_offset --corner tt``, and ``--corner
 ss``). The ss run took 357 s of CPU time for its 30 seeds against 516 s, and
 the tt run 348 s, timed with ``/usr/bin/time -v``.
+
+The search first took seven runs over 2 uA. Once the routed control logic
+had made every slice bench slower, it was cut to six and then to five runs to
+keep CI within its CPU time. ``signoff sim signoff/regfile.toml sa_offset
+--corner tt`` gave a sigma of 16.195 mV with seven runs, 16.194 mV with six
+and 16.130 mV with five, and took 348 s, 274 s and 214 s of CPU time (the
+last two with other runs on the machine). With five runs the bracket is
+125 nA wide, about 3 mV of input, and its midpoint is within 1.6 mV of each
+seed's offset.

@@ -97,3 +97,45 @@ leakage --corner tt,ss`` twice, at reltol 1e-4 and at reltol 1e-3 with KLU.
 
 The pattern, bounce and leakage benches take reltol 1e-3 with KLU. The power
 bench takes KLU alone, because its write-driver current moved by 3.6% at tt.
+
+Routed control logic
+--------------------
+
+With ``rf_ctrl`` typed from its routed netlist (27 port buffers, a clock tree
+and a buf_16 on the data-latch clock), the CI run at commit 07c617f took
+12,085 s of CPU time, past the 10,800 s limit. Every slice bench took about
+a quarter longer, and ``signoff sim signoff/regfile.toml pattern --corner
+tt`` took 727 s of CPU time on the routed netlist against 592 s on the
+hand-written one, two runs side by side. Adding an estimated wire load to
+every net of the routed block made it 764 s, so that was not the cause, and
+the loads were not kept. The benches gave time back as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - What it moved
+   * - pattern
+     - reltol 1e-3 to 2e-3, run to 640 ns (the last sample is at 639 ns)
+     - errors 0 at tt and ss as before, 604 s against 727 s at tt; reltol
+       5e-3 stopped on a time step too small at tt and ss
+   * - bounce
+     - reltol 1e-3 to 2e-3, run to 160 ns
+     - errors 0 at tt and ss, ``supply_min``, ``supply_max`` and
+       ``sense_edge`` within 0.1% of the CI run
+   * - access
+     - run to 71 ns in place of 80 ns (the last sample is at 69 ns)
+     - every figure at tt equal to the CI run's to its printed digits
+   * - sa_offset
+     - five bisection runs in place of seven
+     - sigma at tt 16.130 mV against 16.195 mV
+   * - power
+     - reltol 1e-3 tried and not kept
+     - ``power_mw`` moved by 0.03%, but ``write_current`` went from
+       0.45 nA to -14.7 nA
+
+Each comparison is ``signoff sim signoff/regfile.toml BENCH --corner tt`` (and
+``ss`` where named) against the CI run at commit 07c617f. On the access bench
+reltol 3e-4 would have saved about a quarter again, but ``done_trip_mv``
+moved by 3.0% at ss, so it keeps reltol 1e-4.
