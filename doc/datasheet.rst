@@ -308,28 +308,29 @@ where none trips.
      - 1.35 / 1.47 ns
      - 6.56 / 6.64 ns
    * - ss
-     - 6.05 / 4.38 ns
+     - 6.09 / 4.41 ns
      - 2.06 / 2.13 ns
      - 7.36 / 7.43 ns
    * - ff
-     - 1.28 / 1.37 ns
+     - 1.28 / 1.38 ns
      - 0.94 / 1.05 ns
      - 6.11 / 6.19 ns
    * - sf
-     - 4.13 / 3.38 ns
+     - 4.16 / 3.39 ns
      - 1.71 / 1.80 ns
      - 6.93 / 6.98 ns
    * - fs
-     - 1.56 / 1.65 ns
+     - 1.57 / 1.66 ns
      - 1.11 / 1.24 ns
      - 6.31 / 6.41 ns
 
-All times are from the rising edge, read from the ``access.dat`` records of
-``signoff sim signoff/regfile.toml access --corner C`` at commit db48e10
-(``xsa_b_done`` of bits 0 to 3 at VDD/2 after sense enable, in cycle 4 and in
-the read of row 15 in cycle 5, and ``sae_b`` falling through VDD/2). The
-access bench prints the first column as ``same_word_enable_ns`` from the
-same records since the following commit.
+All times are from the rising edge. The first column is
+``same_word_enable_ns`` as the CI run at commit 261315f printed it. The other
+two columns were read from the ``access.dat`` records of ``signoff sim
+signoff/regfile.toml access --corner C`` at commit db48e10 (``xsa_b_done`` of
+bits 0 to 3 at VDD/2 in the read of row 15 in cycle 5, and ``sae_b`` falling
+through VDD/2). On those records the latest trip in the same-word cycle was
+within 0.04 ns of the first column at every corner.
 
 Power
 -----
@@ -767,8 +768,10 @@ The model bench (``signoff sim signoff/regfile.toml model --corner C``) sets
 the parameters from block runs at the corner, simulates the model in Icarus,
 and compares its read access time with one read of the transistor-level
 slice at the same corner. The specification holds the difference to 15%.
+The table gives ``model_read_ns``, ``slice_read_ns`` and
+``access_error_pct`` as the CI run at commit 261315f printed them.
 
-.. list-table:: Model against transistors, read access, extracted column
+.. list-table:: Model against transistors, read access, extracted column, CI at 261315f
    :header-rows: 1
 
    * - Corner
@@ -776,25 +779,25 @@ slice at the same corner. The specification holds the difference to 15%.
      - Transistors
      - Error
    * - tt
-     - 1.760 ns
-     - 1.873 ns
-     - 6.05%
+     - 1.764 ns
+     - 1.883 ns
+     - 6.34%
    * - ss
-     - 2.726 ns
-     - 2.935 ns
-     - 7.12%
+     - 2.737 ns
+     - 2.946 ns
+     - 7.09%
    * - ff
-     - 1.305 ns
-     - 1.388 ns
-     - 5.98%
+     - 1.311 ns
+     - 1.392 ns
+     - 5.82%
    * - sf
-     - 2.186 ns
-     - 2.358 ns
-     - 7.30%
+     - 2.201 ns
+     - 2.370 ns
+     - 7.15%
    * - fs
-     - 1.546 ns
-     - 1.649 ns
-     - 6.23%
+     - 1.548 ns
+     - 1.657 ns
+     - 6.55%
 
 Use the model for the logic around the macro and for long records, such as
 the March C- and the random traffic of ``doc/notes/model-records.rst``, which

@@ -269,8 +269,9 @@ Review of the plan for the drawn column, the model and the logic
      - misses a row
      - The split sets the latch's resolution time and whether the read is
        correct, and is no delay term.
-     - model bench at five corners, row ``model_agreement`` (6.0% at tt,
-       7.3% at the worst corner, sf), ``doc/notes/model.rst``
+     - model bench at five corners, row ``model_agreement`` (6.3% at tt,
+       7.1% at the worst corner, sf, in the CI run at 261315f),
+       ``doc/notes/model.rst``
    * - V4
      - A planted fault that inverts ``sae`` made the measurement raise, which
        is an error and no catch.
