@@ -7,7 +7,7 @@ vcol vdd_col 0 {vdd}
 vsa vdd_sa 0 {vdd}
 vwd vdd_wd 0 {vdd}
 
-.save i(vrow) i(vcol) i(vsa) i(vwd) v(vbench) v(clk)
+.save i(vrow) i(vcol) i(vsa) i(vwd) i(vload) v(vbench) v(clk)
 + v(xslice.pre_a_n) v(xslice.pre_b_n) v(xslice.sae_a) v(xslice.sae_b)
 + v(xslice.rwla_far) v(xslice.rwlb_far)
 + v(xslice.wla0_far) v(xslice.wla1_far) v(xslice.wla2_far) v(xslice.wla3_far)
@@ -52,7 +52,9 @@ foreach state 0 1 2 3
   let cells = -8 * mean(i(vcol) * window) / span * 1e6
   let amplifiers = -8 * mean(i(vsa) * window) / span * 1e6
   let write_drivers = -8 * mean(i(vwd) * window) / span * 1e6
-  let total = rows + cells + amplifiers + write_drivers
+  * VDD_LOAD feeds the stand-in loads, which already stand for the other 28 columns
+  let loads = -mean(i(vload) * window) / span * 1e6
+  let total = rows + cells + amplifiers + write_drivers + loads
 
   * Check the standby state at the end of the window
   let last = length(time) - 1
@@ -101,6 +103,7 @@ foreach state 0 1 2 3
     set worst_cells = "$&cells"
     set worst_amplifiers = "$&amplifiers"
     set worst_write_drivers = "$&write_drivers"
+    set worst_loads = "$&loads"
   end
 end
 
@@ -108,6 +111,7 @@ echo "rows_ua = $worst_rows"
 echo "cells_ua = $worst_cells"
 echo "amplifiers_ua = $worst_amplifiers"
 echo "write_drivers_ua = $worst_write_drivers"
+echo "loads_ua = $worst_loads"
 echo "standby_errors = $errors"
 * A wrong standby state gives no leakage figure
 if $errors eq 0

@@ -19,4 +19,6 @@ xbus_b3 b_dout3 0 cparasitic c=50f
 
 * input drivers' own supply, not counted
 vbench vbench 0 {vdd}
+
+* supply of the stand-in loads, counted once by the power and standby benches
 vload vdd_load 0 {vdd}

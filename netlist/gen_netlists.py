@@ -87,11 +87,13 @@ def slice_():
         for row in range(ROWS):
             lines.append(f"xwll{port}{row} wl{port}{row} wl{port}{row}_far vdd_load vss rf_wl_load")
         lines.append(f"xrwll{port} rwl{port} rwl{port}_far vdd_load vss rf_wl_load")
-        # the replica line also carries the slice's four columns of access gates
+        # The replica line also carries the slice's four columns of access gates.
+        # A replica row is drawn without bitline contacts, as in an array, so
+        # each access drain is a node of its own and the cells draw no read current.
         for bit in range(COLUMNS):
             wla, wlb = (f"rwl{port}_far", "vss") if port == "a" else ("vss", f"rwl{port}_far")
-            lines.append(f"xrdum{port}{bit} vdd_load vdd_load vdd_load vdd_load {wla} {wlb} "
-                         "vdd_load vss rf_bitcell")
+            open_drains = " ".join(f"rdum{port}{bit}_{line}" for line in ("bla", "bla_n", "blb", "blb_n"))
+            lines.append(f"xrdum{port}{bit} {open_drains} {wla} {wlb} vdd_load vss rf_bitcell")
 
     lines += ["", "* columns"]
     wla_far = " ".join(f"wla{row}_far" for row in range(ROWS))

@@ -201,7 +201,9 @@ def path_deck(header, netlist, root, array_ff):
         body.append(f"xrwll{port} rwl{port} rwl{port}_far vdd_load 0 rf_wl_load")
         for dummy in range(4):
             gates = "rwla_far 0" if port == "a" else "0 rwlb_far"
-            body.append(f"xrdum{port}{dummy} vdd_load vdd_load vdd_load vdd_load {gates} vdd_load 0 rf_bitcell")
+            # no bitline contacts, as the slice's replica row
+            open_drains = " ".join(f"rdum{port}{dummy}_{line}" for line in ("bla", "bla_n", "blb", "blb_n"))
+            body.append(f"xrdum{port}{dummy} {open_drains} {gates} vdd_load 0 rf_bitcell")
     for column, scale in enumerate(CAP_SCALES):
         col, sa, wd = ("vdd_col0", "vdd_sa0", "vdd_wd0") if column == 0 else ("vdd_col", "vdd_col", "vdd_col")
         nets = f"bla{column} bla_n{column} blb{column} blb_n{column}"
