@@ -90,10 +90,13 @@ def slice_():
         # The replica line also carries the slice's four columns of access gates.
         # A replica row is drawn without bitline contacts, as in an array, so
         # each access drain is a node of its own and the cells draw no read current.
+        # Nothing then tips a cell out of its balanced point in a simulation, where
+        # it would draw crowbar current, so each starts holding 0.
         for bit in range(COLUMNS):
             wla, wlb = (f"rwl{port}_far", "vss") if port == "a" else ("vss", f"rwl{port}_far")
             open_drains = " ".join(f"rdum{port}{bit}_{line}" for line in ("bla", "bla_n", "blb", "blb_n"))
             lines.append(f"xrdum{port}{bit} {open_drains} {wla} {wlb} vdd_load vss rf_bitcell")
+            lines.append(f".ic v(xrdum{port}{bit}.q)=0 v(xrdum{port}{bit}.q_n)={{vdd}}")
 
     lines += ["", "* columns"]
     wla_far = " ".join(f"wla{row}_far" for row in range(ROWS))

@@ -204,6 +204,7 @@ def path_deck(header, netlist, root, array_ff):
             # no bitline contacts, as the slice's replica row
             open_drains = " ".join(f"rdum{port}{dummy}_{line}" for line in ("bla", "bla_n", "blb", "blb_n"))
             body.append(f"xrdum{port}{dummy} {open_drains} {gates} vdd_load 0 rf_bitcell")
+            body.append(cell_lines(f"xrdum{port}{dummy}", 0))
     for column, scale in enumerate(CAP_SCALES):
         col, sa, wd = ("vdd_col0", "vdd_sa0", "vdd_wd0") if column == 0 else ("vdd_col", "vdd_col", "vdd_col")
         nets = f"bla{column} bla_n{column} blb{column} blb_n{column}"
