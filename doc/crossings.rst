@@ -51,7 +51,10 @@ Results
 Every crossing read and wrote correctly, every row was met, and no block
 needed mending. The figures below were printed by ``make crossings`` at
 commit dd07b50 on the extracted column, with the worse of 0 C and 85 C for
-read, write and the precharge interlock.
+read, write and the precharge interlock, but for standby leakage, which
+counts every supply of the slice and was printed by ``signoff sim -j 3
+crossings/regfile.toml leakage --corner
+ff_hot_low,ss_passives_bcs,ff_passives_wcs`` at commit c7dcee2.
 
 .. list-table::
    :header-rows: 1
@@ -87,9 +90,9 @@ read, write and the precharge interlock.
      - 68 ps
      - 50 ps
    * - Standby leakage
-     - 2.16 uA
+     - 2.18 uA
      - 0.007 uA
-     - 2.49 uA
+     - 2.53 uA
      - 3.0 uA
    * - Read SNM, mean minus 3 sigma, 1.08 V / 1.32 V
      - 68.5 / 64.7 mV (see below)

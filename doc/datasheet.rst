@@ -37,7 +37,8 @@ values are in ``build/signoff/regfile/spec/values.csv`` and
 log and record in the run folders beside them. A run named by its command
 (``signoff sim signoff/regfile.toml BENCH --corner C``, ``make timing`` or
 ``make noise``) was made on the same commit outside CI, one bench at one
-corner at a time unless the command names several.
+corner at a time unless the command names several, or on the commit that the
+table names.
 
 Ports
 -----
@@ -349,62 +350,73 @@ Power
 -----
 
 Read power is the average supply power of the whole macro with both ports
-reading alternating data at 100 MHz. The bench scales the slice to the macro
-as the row supply plus eight times the four columns.
+reading alternating data at 100 MHz, with every supply of the slice counted.
+The bench scales the slice to the macro as the row supply, plus eight times
+the four columns' supplies, plus the stand-in load supply once, since those
+loads already stand for the other 28 columns.
 
-.. list-table:: Read power, both ports at 100 MHz, extracted column
+.. list-table:: Read power, both ports at 100 MHz, extracted column, at commit c7dcee2
    :header-rows: 1
 
    * - Corner
      - Whole macro (``power_mw``)
      - Row supply (``rows_mw``)
      - Columns (``columns_mw``)
+     - Stand-in loads (``load_mw``)
      - Run
    * - tt
      - 1.572 mW
      - 0.390 mW
      - 1.182 mW
-     - CI at dd07b50
+     - 0.0002 mW
+     - ``signoff sim signoff/regfile.toml power --corner tt``
    * - ss
      - 1.273 mW
      - 0.312 mW
      - 0.961 mW
-     - ``signoff sim signoff/regfile.toml power --corner ss``
+     - 0.0002 mW
+     - ``signoff sim -j 4 signoff/regfile.toml power --corner ss,ff,sf,fs``
    * - ff
      - 1.965 mW
      - 0.491 mW
      - 1.474 mW
-     - ``signoff sim signoff/regfile.toml power --corner ff``
+     - 0.0002 mW
+     - the same run
    * - sf
      - 1.258 mW
      - 0.313 mW
      - 0.945 mW
-     - ``signoff sim signoff/regfile.toml power --corner sf``
+     - 0.0002 mW
+     - the same run
    * - fs
      - 1.956 mW
      - 0.483 mW
      - 1.473 mW
-     - ``signoff sim signoff/regfile.toml power --corner fs``
+     - 0.0002 mW
+     - the same run
    * - Limit at tt
      - 1.6 mW
      -
      -
      -
+     -
 
-The specification's row of 1.6 mW at tt is met with 28 uW (1.8%) to spare.
+The specification's row of 1.6 mW at tt is met with 28 uW (1.7%) to spare.
 That margin is thin, and a change that adds wiring to the amplifier or to a
 line across the macro can use it up. Power follows the supply, because most
 of it is switched capacitance, so the 1.32 V corners are highest, at about
 1.96 mW. The specification limits power at tt alone, and ``signoff sim``
 still compares the ff and fs lines with 1.6 mW and reports them as missed.
-The amplifiers take most of the column power.
+The amplifiers take most of the column power. The stand-in loads draw only
+the charge of their gates and wires, because the replica-row cells are drawn
+without bitline contacts (``doc/notes/replica-row-load-current.rst``).
 
 Standby current is the current with the clock stopped low, word lines low and
 precharge on, at ff, 1.32 V and 85 C. The bench takes the worst of four
 standby states (both output levels against both data-latch levels) and splits
-it by supply pin.
+it by supply pin, with every supply of the slice counted.
 
-.. list-table:: Standby current at ff, 1.32 V, 85 C, extracted column, leakage bench, CI at dd07b50
+.. list-table:: Standby current at ff, 1.32 V, 85 C, extracted column, ``signoff sim signoff/regfile.toml leakage --corner ff`` at commit c7dcee2
    :header-rows: 1
 
    * - Supply
@@ -423,13 +435,20 @@ it by supply pin.
    * - Write-driver supply
      - 32 write drivers with their data latches
      - 0.102 uA
+   * - Stand-in load supply, counted once
+     - the word-line and control-line loads of the other 28 columns, and the
+       eight replica-row cells of the slice
+     - 0.036 uA
    * - Whole macro
      -
-     - 2.493 uA (limit 3.0 uA)
+     - 2.529 uA (limit 3.0 uA)
 
-The worst state is 0.51 uA inside the specification's 3.0 uA, but only 7 nA
-under the architecture's standby budget of 2.5 uA, so any block that adds an
-off device on a supply in standby can break that budget.
+The worst state is 0.47 uA inside the specification's 3.0 uA, and 29 nA over
+the architecture's standby budget of 2.5 uA. The slice holds four of the 32
+cells on each replica word line, and the other 56 replica-row cells of the
+macro are not in this figure. Eight replica cells on a supply of their own
+leaked 11.0 nA in the same bench, so the 56 would add about 77 nA, to about
+2.61 uA.
 
 Area
 ----

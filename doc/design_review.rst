@@ -300,3 +300,23 @@ Review of the plan for the drawn column, the model and the logic
      - model bench on the routed ``rf_ctrl`` at every corner (setup and
        hold printed with ``access_error_pct``), ``ctrl_close`` bench at every
        corner, and ``make timing`` on the slice for the datasheet
+
+Findings after sign-off
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - Replica-row cells had bitlines on ``VDD_LOAD``, which no bench
+       counted: 0.31 mW of read current.
+     - misses a row
+     - Replica cells without bitline contacts; power and standby count
+       ``VDD_LOAD``.
+     - rows ``read_power`` and ``standby_leakage``

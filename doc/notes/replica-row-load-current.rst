@@ -40,14 +40,27 @@ cells draw no read current. The model bench's path deck
 (``rfmeas/model_decks.py``) had the same four cells a port and was mended
 the same way.
 
-After the fix, on the regenerated netlist:
+With its bitlines left open, a replica cell had nothing that tipped it out
+of its balanced point in a simulation. ``signoff sim crossings/regfile.toml
+leakage --corner ff_hot_low,ss_passives_bcs,ff_passives_wcs`` printed
+``loads_ua = 31.468`` at ``ff_hot_low`` and ``6.8547`` at
+``ss_passives_bcs``: the eight cells sat with both nodes at 0.506 V, which
+one replica cell alone in an operating point at ss, 1.08 V and 0 C also
+showed, drawing 0.86 uA of crowbar current each. A real cell settles to one
+side at once, so the generator now starts each replica cell holding 0 with
+an ``.ic`` line inside ``rf_slice`` (ngspice expands it with the instance),
+and the model's path deck does the same.
 
-- ``power --corner tt``: ``rows_mw = 0.39016``, ``columns_mw = 1.1818``,
-  ``load_mw = 0.00019343``, ``power_mw = 1.5722``.
-- ``leakage --corner ff``: ``loads_ua = 0.036049``, ``leakage_ua =
+After both fixes, on the regenerated netlist at commit c7dcee2:
+
+- ``power --corner tt``: ``rows_mw = 0.39018``, ``columns_mw = 1.1819``,
+  ``load_mw = 0.00018973``, ``power_mw = 1.5723``.
+- ``leakage --corner ff``: ``loads_ua = 0.036048``, ``leakage_ua =
   2.5291``. Every standby check held.
+- ``leakage`` at the crossings: ``loads_ua`` 0.0217 at ``ff_hot_low``,
+  0.00072 at ``ss_passives_bcs`` and 0.036 at ``ff_passives_wcs``.
 - ``access --corner tt``: read access 1.676 ns (85 C), write 0.279 ns,
-  smallest split 417.8 mV, precharge interlock 110 ps, every read correct;
+  smallest split 417.7 mV, precharge interlock 110 ps, every read correct;
   the same figures as before the fix to within 1%.
 
 What is left

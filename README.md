@@ -49,7 +49,7 @@ The address and control latches are transparent while CLK is low and close at th
 
 ## Results
 
-Every transistor figure below is from the transistor-level slice (all 16 rows, bits 0 to 3, and the loads of the other 28 columns) in ngspice. The column periphery is simulated extracted from its drawn layout in every slice bench, the control logic is SPICE typed from its routed netlist, and the cell array, decoders, clock generators and chains stay schematic with estimated wire loads. Each figure was printed by the CI run on a clean clone at commit dd07b50 (`bash .ci/run`, which calls `signoff run` on each configuration). Read and write times are the worse of 0 C and 85 C at each corner, and the worst corner is named beside its figure.
+Every transistor figure below is from the transistor-level slice (all 16 rows, bits 0 to 3, and the loads of the other 28 columns) in ngspice. The column periphery is simulated extracted from its drawn layout in every slice bench, the control logic is SPICE typed from its routed netlist, and the cell array, decoders, clock generators and chains stay schematic with estimated wire loads. Each figure was printed by the CI run on a clean clone at commit dd07b50 (`bash .ci/run`, which calls `signoff run` on each configuration), but for read power and standby, which count every supply of the slice and come from `signoff sim signoff/regfile.toml power --corner tt` and `signoff sim signoff/regfile.toml leakage --corner ff` at commit c7dcee2. Read and write times are the worse of 0 C and 85 C at each corner, and the worst corner is named beside its figure.
 
 | Figure | Specification | tt | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
@@ -62,8 +62,8 @@ Every transistor figure below is from the transistor-level slice (all 16 rows, b
 | Precharge off to word line open, far column | at least 50 ps (own row) | 110 ps (85 C) | 73 ps (ff, 85 C) | extracted column | access |
 | Read SNM, mean minus 3 sigma of 200 seeds | at least 40 mV | 131.7 mV (1.08 V) | 68.3 mV (ff, 1.32 V) | schematic cell | snm |
 | Pattern read errors with 100 mV at 100 MHz on VDD behind 2 ohm | 0 | 0 | 0 at every corner | extracted column | bounce |
-| Read power, both ports at 100 MHz | at most 1.6 mW | 1.57 mW | (tt only) | extracted column | power |
-| Standby leakage at ff, 1.32 V, 85 C, worst of four standby states | at most 3.0 uA | | 2.49 uA (ff) | extracted column | leakage |
+| Read power, both ports at 100 MHz, every supply | at most 1.6 mW | 1.57 mW | (tt only) | extracted column | power |
+| Standby leakage at ff, 1.32 V, 85 C, worst of four standby states, every supply | at most 3.0 uA | | 2.53 uA (ff) | extracted column | leakage |
 | Nominal offset of the drawn column's amplifiers, larger of both ports | at most 10 mV (own row) | | 4.62 mV (ff) | extracted column | column_offset |
 | Model read access against the slice's | at most 15% | 6.8% | 8.5% (ss) | model against extracted column | model |
 | Logic bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | RTL and model in Icarus | logic |
@@ -78,8 +78,11 @@ The standby figure is the worst of both output levels against both data-latch le
 | Column supply | 512 cells and the precharges | 1.31 uA |
 | Amplifier supply | 64 sense amplifiers | 0.56 uA |
 | Write-driver supply | 32 write drivers with their data latches | 0.10 uA |
+| Stand-in load supply, counted once | the word-line and control-line loads of the other 28 columns, and the slice's eight replica-row cells | 0.04 uA |
 
-Read power meets its limit with 28 uW to spare (1.05 mW on the schematic column). The amplifier was drawn afresh with each gate's NMOS and PMOS side by side, which took most of the wiring off its switching nodes, and the four attempts are recorded in `doc/notes/extracted-power.rst`. The worst standby state is 2.49 uA, within the specification's 3.0 uA and 7 nA inside the architecture's 2.5 uA budget, since the routed control logic lost its port buffers and clock tree and the columns' data-latch clock moved to a hand-sized driver (`doc/notes/flow-lat-open-driver.rst`). Both margins are thin, so run the power and leakage benches after any change to the drawn column or the control logic. The stretch row of 3.0 ns read access is met at every corner.
+Read power and standby are scaled from the slice as the row supply, plus eight times the four columns' supplies, plus the stand-in load supply once, since those loads already stand for the other 28 columns. The stand-in loads draw only the charge of their gates and wires (0.0002 mW at tt), because the replica-row cells are drawn without bitline contacts (`doc/notes/replica-row-load-current.rst`).
+
+Read power meets its limit with 28 uW to spare (1.05 mW on the schematic column). The amplifier was drawn afresh with each gate's NMOS and PMOS side by side, which took most of the wiring off its switching nodes, and the four attempts are recorded in `doc/notes/extracted-power.rst`. The worst standby state is 2.53 uA, within the specification's 3.0 uA but 29 nA over the architecture's 2.5 uA budget. The other 56 cells of the two replica rows are not in the slice, and would add about 77 nA at ff (11.0 nA measured for the slice's eight), to about 2.61 uA. The power margin is thin and standby is over that budget, so run the power and leakage benches after any change to the drawn column or the control logic. The stretch row of 3.0 ns read access is met at every corner.
 
 The input timing (setup and hold of every input, the shortest clock high and low) is measured on the slice by `make timing`, outside CI, and given in `doc/datasheet.rst` with the model's, the same-word behaviour, power per corner and area. The real-number model read back a March C- and 100,000 cycles of random dual-port traffic without a failure (`doc/notes/model-records.rst`). The planted faults were all caught in that CI run: the capture latch on the wrong clock phase by the logic bench, the sense-enable chain one stage too long by the model's agreement row, and the layout and input-pair faults by `signoff/column.toml`.
 
