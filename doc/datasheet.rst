@@ -206,7 +206,8 @@ Read access and write are ``read_ns`` and ``write_ns`` of the access bench
 at 0 C and 85 C. The earliest output change was read from the ``access.dat``
 records of the same runs, over every cycle after the first. Every read of
 these runs was correct (``errors = 0``), and the stretch limit of 3.0 ns is
-met at every corner, with 0.42 ns to spare at ss and 85 C.
+met at every corner with a 50% duty clock, with 0.42 ns to spare at ss and
+85 C.
 
 .. figure:: read_waveform.png
 
@@ -264,7 +265,7 @@ is below 0.28 ns.
      - at least 0.35 ns
      -
    * - ``CLK`` low
-     - at least 3.5 ns
+     - at least 5 ns (50% duty at 100 MHz)
      -
 
 Every hold is shorter than 0.5 ns, so you can change any input from 0.5 ns
@@ -275,12 +276,11 @@ data latches open only while ``lat_open`` is high, and ``lat_open`` follows
 ``A_WE`` through ``rf_ctrl`` and ``rf_lat_driver``, so ``A_WE`` must arrive
 in time for the latches to take ``A_DIN``. Do not rely on the negative setups
 of the addresses and enables: the flow does not time them, and the model
-takes a setup below zero as zero. The shortest clock low is 3.5 ns at ss
-(2.08 ns at tt), because the amplifiers' latch reset starts only when the
-delayed sense enable falls, about 2.5 ns after ``CLK`` falls, and must bring
-the latch nodes back to VDD before the next read
-(``doc/notes/latch-reset-margin.rst``). A 100 MHz clock of 50% duty leaves
-5 ns, so keep the duty cycle at 35% low or more at the slow corner.
+takes a setup below zero as zero. Keep ``CLK`` low for at least 5 ns.
+``make timing`` finds 3.5 ns at ss and 2.08 ns at tt with nominal devices,
+but at ss a 3.5 ns low phase fails with device mismatch (wrong reads and
+read access above 4.0 ns), because the amplifiers' latch reset starts only
+when the delayed sense enable falls (``doc/notes/latch-reset-margin.rst``).
 
 The model bench prints its own setup and hold at every corner
 (``doc/notes/model.rst``), from a block run of ``rf_ctrl`` with the column

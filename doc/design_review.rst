@@ -320,3 +320,9 @@ Findings after sign-off
      - Replica cells without bitline contacts; power and standby count
        ``VDD_LOAD``.
      - rows ``read_power`` and ``standby_leakage``
+   * - A2
+     - The datasheet allowed a 3.5 ns clock low, found with nominal devices;
+       with mismatch at ss it reads wrong data and exceeds 4.0 ns.
+     - misleads a user
+     - The datasheet asks for ``CLK`` low of at least 5 ns.
+     - no bench; ``doc/notes/latch-reset-margin.rst``

@@ -41,5 +41,6 @@ At 100 MHz with a 50% duty cycle the low phase is 5 ns, and every slice bench
 reads correctly. The margin can be widened by a wider ``sae_n`` pull-up and a
 wider reset stack, which are on in standby and add no standby current, at
 the cost of some sense-enable load and a change to the drawn amplifier.
-That change has not been made, so the datasheet asks for a low phase of at
-least 3.5 ns.
+That change has not been made. The datasheet asks for a low phase of at
+least 5 ns, because at ss a 3.5 ns low phase fails once the devices carry
+mismatch.

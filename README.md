@@ -82,7 +82,7 @@ The standby figure is the worst of both output levels against both data-latch le
 
 Read power and standby are scaled from the slice as the row supply, plus eight times the four columns' supplies, plus the stand-in load supply once, since those loads already stand for the other 28 columns. The stand-in loads draw only the charge of their gates and wires (0.0002 mW at tt), because the replica-row cells are drawn without bitline contacts (`doc/notes/replica-row-load-current.rst`).
 
-Read power meets its limit with 28 uW to spare (1.05 mW on the schematic column). The amplifier was drawn afresh with each gate's NMOS and PMOS side by side, which took most of the wiring off its switching nodes, and the four attempts are recorded in `doc/notes/extracted-power.rst`. The worst standby state is 2.53 uA, within the specification's 3.0 uA but 29 nA over the architecture's 2.5 uA budget. The other 56 cells of the two replica rows are not in the slice, and would add about 77 nA at ff (11.0 nA measured for the slice's eight), to about 2.61 uA. The power margin is thin and standby is over that budget, so run the power and leakage benches after any change to the drawn column or the control logic. The stretch row of 3.0 ns read access is met at every corner.
+Read power meets its limit with 28 uW to spare (1.05 mW on the schematic column). The amplifier was drawn afresh with each gate's NMOS and PMOS side by side, which took most of the wiring off its switching nodes, and the four attempts are recorded in `doc/notes/extracted-power.rst`. The worst standby state is 2.53 uA, within the specification's 3.0 uA but 29 nA over the architecture's 2.5 uA budget. The other 56 cells of the two replica rows are not in the slice, and would add about 77 nA at ff (11.0 nA measured for the slice's eight), to about 2.61 uA. The power margin is thin and standby is over that budget, so run the power and leakage benches after any change to the drawn column or the control logic. The stretch row of 3.0 ns read access is met at every corner with a 50% duty clock.
 
 The input timing (setup and hold of every input, the shortest clock high and low) is measured on the slice by `make timing`, outside CI, and given in `doc/datasheet.rst` with the model's, the same-word behaviour, power per corner and area. The real-number model read back a March C- and 100,000 cycles of random dual-port traffic without a failure (`doc/notes/model-records.rst`). The planted faults were all caught in that CI run: the capture latch on the wrong clock phase by the logic bench, the sense-enable chain one stage too long by the model's agreement row, and the layout and input-pair faults by `signoff/column.toml`.
 
