@@ -67,6 +67,18 @@ taken 11,049 s. Two changes gave the time back: the routed rf_ctrl lost its
 pattern run from about 600 s to 410 s, ``doc/notes/flow-light-control.rst``),
 and the access bench runs at reltol 3e-4 (``doc/notes/simulator-tolerance.rst``).
 
+The CI run at commit 4f88d1a, after the replica-row cells lost their
+bitline contacts, printed the same figures to within 0.2% (but for power and
+standby, which now count the stand-in load supply) and took 2,002 s of wall
+time and 14,168 s of CPU time (14,014 s user and 155 s system), 236 CPU
+minutes. The machine ran slower per thread that day, not the design: the tt
+pattern run of commit 4234fd5 and of the new design, started together on the
+same machine after that CI run, took 814 s and 810 s, against about 505 s a
+pattern run in the CI run at dd07b50, and leakage runs at ff took 97 to
+106 s before that CI run and 71 to 73 s after it, on either netlist. Scaled by the pattern
+runs, the CI run at 4f88d1a is about 146 CPU minutes on the machine of the
+dd07b50 run. It was not repeated on an idle machine.
+
 At ss, sf, ff and fs the corner's own temperature is also one of the two
 temperatures that the read-access rows name, so ``signoff`` runs those four
 access decks twice with the same deck, about 480 s of the access bench's
