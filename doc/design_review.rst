@@ -319,7 +319,7 @@ Findings after sign-off
      - misses a row
      - Replica cells without bitline contacts; power and standby count
        ``VDD_LOAD``.
-     - rows ``read_power`` and ``standby_leakage``
+     - rows ``read_power`` and ``standby_leakage``, CI at 4f88d1a
    * - A2
      - The datasheet allowed a 3.5 ns clock low, found with nominal devices;
        with mismatch at ss it reads wrong data and exceeds 4.0 ns.
