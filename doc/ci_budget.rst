@@ -77,7 +77,13 @@ same machine after that CI run, took 814 s and 810 s, against about 505 s a
 pattern run in the CI run at dd07b50, and leakage runs at ff took 97 to
 106 s before that CI run and 71 to 73 s after it, on either netlist. Scaled by the pattern
 runs, the CI run at 4f88d1a is about 146 CPU minutes on the machine of the
-dd07b50 run. It was not repeated on an idle machine.
+dd07b50 run. A second CI run at commit 3ebcf80, with nothing else started on
+the machine, passed in 1,994 s of wall time and 13,769 s of CPU time
+(13,618 s user and 151 s system), 229 CPU minutes. On the machine as it ran
+that day, CI is therefore over the 180-minute budget, by the same factor by
+which the unchanged commit 4234fd5's pattern run was slower, and a 2-core
+machine of that speed would need about 115 minutes. No saving was made for
+it.
 
 At ss, sf, ff and fs the corner's own temperature is also one of the two
 temperatures that the read-access rows name, so ``signoff`` runs those four
